@@ -1,0 +1,46 @@
+.subckt tavdcc INP INN OUT VCMO IREF D4 D3 D2 D1 D0 VDD VSS
+.include dccii_core.spice
+.include tune_dac.spice
+.include cm_ref.spice
+.include bias_tree.spice
+
+* BIAS
+Xbias IREF IB_A IB_B IB_DAC1 IB_DAC2 IB_CM VDD VSS bias_tree
+Xcm VG1 VG2 VCMO IX_A IX_B IB_CM VDD VSS cm_ref
+
+* TUNING
+Xdac D4 D3 D2 D1 D0 VG1 VG2 IB_DAC1 IB_DAC2 VDD VSS tune_dac
+
+* CONVEYORS
+* B takes its gates crossed, so its outputs carry -G2 (V_INN - V1)
+XA INP V2 XA1 XA2 V1 V2 VG1 VG2 IX_A IB_A VDD VSS dccii_core
+XB INN V1 XB1 XB2 V2 OUT VG2 VG1 IX_B IB_B VDD VSS dccii_core
+
+* INTEGRATORS
+* C1 = C2 = 13.9 pF, four equal units each: design Q 1.0, the product set by noise
+* Bottom plates on INN, which the driver holds at low impedance
+XC1a V1 INN cap_cmim w=48.15u l=48.15u
+XC1b V1 INN cap_cmim w=48.15u l=48.15u
+XC1c V1 INN cap_cmim w=48.15u l=48.15u
+XC1d V1 INN cap_cmim w=48.15u l=48.15u
+XC2a V2 INN cap_cmim w=48.15u l=48.15u
+XC2b V2 INN cap_cmim w=48.15u l=48.15u
+XC2c V2 INN cap_cmim w=48.15u l=48.15u
+XC2d V2 INN cap_cmim w=48.15u l=48.15u
+
+* START-UP CLAMPS
+* With V1 and V2 near VDD both conveyors are cut off and the loop holds that
+* state. Each clamp turns on only above VCMO + |VTP|, about 0.35 V beyond the
+* window, so it sinks well under a nanoampere in normal operation.
+XMclamp1 VSS VCMO V1 V1 sg13_hv_pmos w=20u l=1u ng=2 $ own well, sinks more than a conveyor can push
+XMclamp2 VSS VCMO V2 V2 sg13_hv_pmos w=20u l=1u ng=2 $ equal to XMclamp1
+
+* WIRE LOADS
+XW1 V1 VSS cparasitic c=60f
+XW2 V2 VSS cparasitic c=60f
+XW3 OUT VSS cparasitic c=40f
+XW4 INP VSS cparasitic c=40f
+XW5 INN VSS cparasitic c=80f
+XW6 VG1 VSS cparasitic c=40f
+XW7 VG2 VSS cparasitic c=40f
+.ends

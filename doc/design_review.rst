@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it. They worked concrete cases by hand
+with the kit's model parameters and ran no simulation. A second reading of the changed plan added R11 to R15,
+and a later reading added S1 to S3. Each finding below keeps its failing case, the change made, and the test
+or run that covers it, with its result where it has been run. Results name the bench and the corner; all of
+them come from the schematic (no block is drawn yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - R1
+     - Class-A X stage clips at ff_cold, mid code: the VG1 device carried 206 uA peak against a fixed 150 uA bias.
+     - blocker
+     - The channel window hangs from VG2 through a replica, and IX comes from a pair-sized replica, so IX scales with K.
+     - thd bench prints ``sense_min_ua`` (least sense-device current over a period, above zero) at every corner. RESULT_R1
+   * - R2
+     - Mobility reduction leaves HD2 in pair A, about -33 dB at OUT with a 1.2 V mean overdrive.
+     - blocker
+     - Pairs run at the lowest overdrive that keeps triode, about 0.5 V at VCMO.
+     - pair_dc bench prints the cross term at every corner. thd bench prints ``hd2_dbc``. RESULT_R2
+   * - R3
+     - The output noise budget did not close bottom-up (28 to 48 nA, DR 53 to 56 dB).
+     - blocker
+     - Bottom-up noise table, follower tails of 40 uA, degenerated PMOS copies, C1 and C2 raised to 15.4 and 12.6 pF.
+     - dynamic_range bench prints the noise of each group. RESULT_R3
+   * - R4
+     - The conveyor bench held Z at 0 V, which leaves the NMOS copy at zero VDS and reads a gain of 0.5.
+     - blocker
+     - Z outputs held at their operating voltages, Y at VCMO, the pair on at mid-code gates, P driven through 25 ohm.
+     - conveyor bench prints both single-path gains and the least Z-leg margin. RESULT_R4
+   * - R5
+     - A state with both X stages cut off gives zero output and no restoring force, and VG1 lagged VG2 at power-up.
+     - major
+     - VG2 is driven by a buffer matched to VG1's. The function bench starts from a supply ramp at every corner.
+     - function_corners. A run from forced node voltages at ff_cold. RESULT_R5
+   * - R6
+     - Gate coupling of pair A's channel charge into VG1 and VG2 gives HD2 of -52 to -46 dB.
+     - major
+     - Matched buffers for VG1 and VG2, equal isolation and decoupling, a tie of at least 10 pF.
+     - thd bench prints the f0 component of v(VG1) - v(VG2). RESULT_R6
+   * - R7
+     - A 50 ohm source gives -49 dB of HD2 and moves f0 by -5 to -9%.
+     - major
+     - At most 25 ohm per pin, and every bench uses 25 ohm. X impedance at most 10 ohm at f0.
+     - thd at ss_cold and ff_cold, tuning at every corner. RESULT_R7
+   * - R8
+     - The tuning span was 3.3, not 2.5, so f0 at code 0 reached 0.80 MHz at ff_cold.
+     - major
+     - DAC ratio of 9.5 (code 0 at 0.0158 VDD), pair W/L chosen to balance the two ends.
+     - tuning at ff_cold and ss_hot. RESULT_R8
+   * - R9
+     - The X impedance lags each device's current, so Q reached 1.26 to 1.34 at ff_cold.
+     - major
+     - Conveyor bandwidth 50 MHz at ss, follower 100 MHz, X impedance 10 ohm, design Q 0.90.
+     - q_mid at every corner, conveyor bench with the pair on. RESULT_R9
+   * - R10
+     - function_typical needs Q of at least 0.91 at tt. A pair device wider than 10 um leaves the model's range.
+     - minor
+     - Design Q rises to about 1.0 with the conveyor phase. Pair devices use two fingers.
+     - function at tt. RESULT_R10
+   * - R11
+     - No headroom for the X and Z stacks at the lowest V2 at ss_cold (the ZB leg cut at 0.24 V of input).
+     - blocker
+     - VBOT is a replica of the stack at its peak current, series sensing, VG1 at the top code raised to VDD - 0.1 V.
+     - thd bench prints the least vds - vdsat of the X-stage and Z-leg devices over a period. RESULT_R11
+   * - R12
+     - A resistor drop for the half-window followed the resistor corner, so V2 passed VTOP at ff_cold.
+     - major
+     - VCMO from VTOP and VBOT through a ratio of equal resistors.
+     - cm_ref_dc bench prints VTOP, VBOT and VCMO at every corner. RESULT_R12
+   * - R13
+     - The body effect between VTOP and VCMO makes r about 3, not 2.5, so the noise rose to 25 nA.
+     - major
+     - Noise and IX recomputed with r about 3. DR recorded as the tightest row.
+     - pair_dc bench prints g1, g2 and r at every corner. RESULT_R13
+   * - R14
+     - At code 31 the peak channel current exceeded a K-only IX, so the X stages cut off at the top code.
+     - major
+     - IX from a replica with its gate at VG1 and the half-window across its channel.
+     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. RESULT_R14
+   * - R15
+     - Two buffers at 3 mV offset sigma move f0 at code 0 by 7.5% at 3.6 V.
+     - minor
+     - Each buffer's offset is budgeted at 1.9 mV sigma.
+     - Tuning at ff_cold, code 0, over 20 seeds. RESULT_R15
+   * - S1
+     - With V1 and V2 near VDD (late IREF, or the end of an overload) both X stages are cut off and the loop can stay dead.
+     - major
+     - RESULT_S1_FIX
+     - RESULT_S1
+   * - S2
+     - The drawn core is held only to its 20 MHz bandwidth, so a layout that halves the conveyor bandwidth lifts Q at ff_cold to about 1.36 unseen.
+     - major
+     - The drawn core's gain row joins its configuration, and the filter benches run with the extracted core.
+     - Not built yet: the core is not drawn. Listed as pending.
+   * - S3
+     - A VCMO midpoint between VTOP and VBOT widens the window with supply, so IX breaks the power row or the THD row.
+     - major
+     - RESULT_S3_FIX
+     - RESULT_S3

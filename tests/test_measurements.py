@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+
+from tavdcc import dr, function, thd, tuning
+from tavdcc.spectrum import MeasurementError, bandpass, harmonic_dbc, harmonics, read_wrdata, rms_band, thd_db, tone
+
+
+def uneven_time(stop, count, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate(([0.0], np.cumsum(steps) * stop / steps.sum()))
+
+
+def write_tran(path, time, *signals):
+    np.savetxt(path, np.column_stack([column for signal in signals for column in (time, signal)]))
+
+
+def write_ac(path, frequency, *responses):
+    np.savetxt(path, np.column_stack([column for response in responses for column in (frequency, response.real, response.imag)]))
+
+
+def biquad(frequency, f0, q, peak):
+    s = 1j * frequency / f0
+    return peak * (s / q) / (s * s + s / q + 1)
+
+
+# HARMONICS
+def test_harmonics_of_a_known_signal():
+    f = 1.9e6
+    time = uneven_time(18 / f, 18 * 600)
+    signal = 3e-6 + 20e-6 * np.sin(2 * np.pi * f * time) + 0.2e-6 * np.cos(4 * np.pi * f * time) - 0.05e-6 * np.sin(6 * np.pi * f * time)
+    amplitudes = harmonics(time, signal, f, 8)
+    assert amplitudes[0] == pytest.approx(3e-6, rel=1e-3)
+    assert amplitudes[1] == pytest.approx(20e-6, rel=1e-3)
+    assert amplitudes[2] == pytest.approx(0.2e-6, rel=1e-2)
+    assert amplitudes[3] == pytest.approx(0.05e-6, rel=1e-2)
+    assert thd_db(amplitudes) == pytest.approx(10 * np.log10((0.2 ** 2 + 0.05 ** 2) / 20 ** 2), abs=0.1)
+    assert harmonic_dbc(amplitudes, 3) == pytest.approx(20 * np.log10(0.05 / 20), abs=0.1)
+
+
+def test_tone_ignores_a_coherent_neighbour():
+    f = 1e6
+    time = uneven_time(30e-6, 60000)
+    signal = 1.0 * np.sin(2 * np.pi * f * time) + 0.25 * np.sin(2 * np.pi * 4.56 * f * time)
+    assert tone(time, signal, f, 25) == pytest.approx(1.0, rel=1e-3)
+    assert tone(time, signal, 4.56 * f, 114) == pytest.approx(0.25, rel=1e-2)
+
+
+def test_harmonics_needs_the_whole_window():
+    time = np.linspace(0, 2e-6, 1000)
+    with pytest.raises(MeasurementError):
+        harmonics(time, np.sin(2 * np.pi * 1e6 * time), 1e6, 8)
+
+
+# BANDPASS
+@pytest.mark.parametrize("f0, q", [(0.7e6, 0.9), (1.9e6, 1.15), (3.3e6, 0.85)])
+def test_bandpass_finds_f0_and_q(f0, q):
+    frequency = np.logspace(np.log10(5e4), np.log10(5e7), 601)
+    found_f0, found_q, peak = bandpass(frequency, np.abs(biquad(frequency, f0, q, 136e-6)))
+    assert found_f0 == pytest.approx(f0, rel=3e-3)
+    assert found_q == pytest.approx(q, rel=1e-2)
+    assert peak == pytest.approx(136e-6, rel=1e-3)
+
+
+def test_bandpass_refuses_a_peak_at_the_edge():
+    frequency = np.logspace(5, 7, 200)
+    with pytest.raises(MeasurementError):
+        bandpass(frequency, 1 / frequency)
+
+
+def test_tuning_reads_three_codes_in_order(tmp_path):
+    frequency = np.logspace(np.log10(5e4), np.log10(5e7), 601)
+    write_ac(tmp_path / "tuning_ac.txt", frequency, biquad(frequency, 0.5e6, 1, 1e-4), biquad(frequency, 1.9e6, 0.95, 1e-4),
+             biquad(frequency, 3.2e6, 1, 1e-4))
+    figures = tuning.measure(tmp_path)
+    assert figures["f0_min_mhz"] == pytest.approx(0.5, rel=3e-3)
+    assert figures["f0_max_mhz"] == pytest.approx(3.2, rel=3e-3)
+    assert figures["q_mid"] == pytest.approx(0.95, rel=1e-2)
+
+
+# NOISE
+def test_rms_band_of_white_noise():
+    frequency = np.logspace(4, 8, 81)
+    assert rms_band(frequency, np.full(81, 7e-12), 1e5, 1e7) == pytest.approx(7e-12 * np.sqrt(9.9e6), rel=1e-6)
+
+
+def test_rms_band_needs_the_whole_band():
+    with pytest.raises(MeasurementError):
+        rms_band(np.logspace(5.5, 7, 20), np.ones(20), 1e5, 1e7)
+
+
+# ONE PERCENT
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_percent_amplitude_either_order(order):
+    amplitudes = np.array([10e-6, 20e-6, 30e-6, 40e-6])
+    distortion = -40 + 40 * np.log10(amplitudes / 25e-6)
+    assert dr.one_percent_amplitude(amplitudes[::order], distortion[::order]) == pytest.approx(25e-6, rel=1e-6)
+
+
+def test_one_percent_needs_a_crossing():
+    with pytest.raises(MeasurementError):
+        dr.one_percent_amplitude([1e-6, 2e-6], [-60, -50])
+    with pytest.raises(MeasurementError):
+        dr.one_percent_amplitude([1e-6, 2e-6], [-30, -20])
+
+
+# BENCH FILES
+def write_dr(folder, f, noise_density, crossing, steps):
+    frequency = np.logspace(5, 7, 41)
+    np.savetxt(folder / "dr_noise.txt", np.column_stack([frequency, np.full(41, noise_density)]))
+    (folder / "dr_noise_total.txt").write_text(f"{noise_density * np.sqrt(9.9e6)}\n")
+    (folder / "dr_fin.txt").write_text(f"{f}\n")
+    (folder / "dr_amplitudes.txt").write_text(" ".join(f"{step:g}" for step in steps) + "\n")
+    time = uneven_time(18 / f, 18 * 500)
+    for step in steps:
+        amplitude = 100e-6 * step
+        third = amplitude * 0.01 * (amplitude / crossing) ** 2
+        write_tran(folder / f"dr_tran_{step:g}.txt", time, amplitude * np.sin(2 * np.pi * f * time) + third * np.sin(6 * np.pi * f * time))
+
+
+def test_dynamic_range_of_known_files(tmp_path):
+    write_dr(tmp_path, 1.9e6, 7e-12, 30e-6, [0.15, 0.25, 0.35, 0.45, 0.6, 0.8])
+    figures = dr.measure(tmp_path)
+    assert figures["i_1pct_peak_ua"] == pytest.approx(30, rel=1e-2)
+    assert figures["dr_db"] == pytest.approx(20 * np.log10(30e-6 / np.sqrt(2) / (7e-12 * np.sqrt(9.9e6))), abs=0.1)
+
+
+def test_dynamic_range_fails_on_a_missing_run(tmp_path):
+    write_dr(tmp_path, 1.9e6, 7e-12, 30e-6, [0.15, 0.25, 0.35])
+    (tmp_path / "dr_tran_0.25.txt").unlink()
+    with pytest.raises(MeasurementError):
+        dr.measure(tmp_path)
+
+
+def test_dynamic_range_fails_on_disagreeing_noise(tmp_path):
+    write_dr(tmp_path, 1.9e6, 7e-12, 30e-6, [0.15, 0.25, 0.35])
+    (tmp_path / "dr_noise_total.txt").write_text("1e-6\n")
+    with pytest.raises(MeasurementError):
+        dr.measure(tmp_path)
+
+
+def test_thd_of_known_files(tmp_path):
+    f = 1.2e6
+    time = uneven_time(18 / f, 18 * 400)
+    write_tran(tmp_path / "thd_tran.txt", time, 30e-6 * np.sin(2 * np.pi * f * time) + 0.3e-6 * np.sin(4 * np.pi * f * time))
+    (tmp_path / "thd_fin.txt").write_text("1200000\n")
+    figures = thd.measure(tmp_path)
+    assert figures["thd_db"] == pytest.approx(-40, abs=0.05)
+    assert figures["hd2_dbc"] == pytest.approx(-40, abs=0.05)
+    assert figures["out_peak_ua"] == pytest.approx(30, rel=1e-3)
+
+
+def test_thd_fails_on_garbled_files(tmp_path):
+    (tmp_path / "thd_fin.txt").write_text("1200000\n")
+    (tmp_path / "thd_tran.txt").write_text("0 1 0\n1e-9 nan 1e-9\n")
+    with pytest.raises(MeasurementError):
+        thd.measure(tmp_path)
+    (tmp_path / "thd_fin.txt").write_text("")
+    with pytest.raises(MeasurementError):
+        thd.measure(tmp_path)
+
+
+def write_function(folder, f, passed, rejected, ac_peak):
+    time = uneven_time(20e-6 + 25 / f, 40000)
+    write_tran(folder / "function_tran.txt", time, passed * np.sin(2 * np.pi * f * time) + rejected * np.sin(2 * np.pi * 4.56 * f * time))
+    (folder / "function_fin.txt").write_text(f"{f}\n")
+    (folder / "function_ac_peak.txt").write_text(f"{ac_peak}\n")
+
+
+def test_function_rejection(tmp_path):
+    write_function(tmp_path, 1.9e6, 13.6e-6, 3.4e-6, 136e-6)
+    figures = function.measure(tmp_path)
+    assert figures["rejection_db"] == pytest.approx(20 * np.log10(4), abs=0.05)
+    assert figures["pass_gm_us"] == pytest.approx(136, rel=1e-2)
+
+
+def test_function_fails_when_the_filter_is_dead(tmp_path):
+    write_function(tmp_path, 1.9e6, 1e-9, 1e-12, 136e-6)
+    with pytest.raises(MeasurementError):
+        function.measure(tmp_path)
+
+
+def test_read_wrdata_refuses_a_wrong_width(tmp_path):
+    np.savetxt(tmp_path / "a.txt", np.ones((4, 3)))
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "a.txt", 1)
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "missing.txt", 1)
