@@ -1,30 +1,45 @@
 dynamic_range: output noise of tavdcc and the amplitude of 1% THD, mid code
+.include ../cells/tune_dac.spice
 .include ../cells/tavdcc.spice
 .include filter_bench.inc
 
-* SUPPLY AND LOAD
+* SUPPLY, REFERENCE AND LOAD
 Vdd vdd 0 {vdd}
+Iref vdd iref 50u
 Vmid mid 0 {vdd/2}
 Vs out load 0
 XL load mid 0 rppd w=2u l=15.4u
 * Noiseless copy of the output current for .noise, which needs a voltage
 Hs sense 0 Vs 1
 
+* MID CODE
+Vc4 c4 0 {vdd}
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+
 * BALANCED SOURCE AT VCMO
-X1 vdd vdd inp inn out cm filter_bench code=16
+X1 vdd iref c4 c3 c2 c1 c0 inp inn out cm filter_bench
 Ep inp sp cm 0 1
 En inn sn cm 0 1
 Vsp sp 0 dc 0 ac 0.5 sin(0 0.1 1meg)
 Vsn sn 0 dc 0 ac 0.5 180 sin(0 -0.1 1meg)
 
 .control
-save i(vs) v(sense)
 * The default sparse solver, since KLU breaks .noise
-noise v(sense) vsp dec 20 100k 10meg
+* Every device's spectrum, so the load's own noise can be left out and the rest grouped
+noise v(sense) vsp dec 20 100k 10meg 1
 setplot noise1
-wrdata dr_noise.txt onoise_spectrum
+set wr_vecnames
+set wr_singlescale
+wrdata dr_noise.txt all
+unset wr_vecnames
+unset wr_singlescale
 setplot noise2
 echo "$&onoise_total" > dr_noise_total.txt
+* Saves narrow after .noise, which needs them all
+save i(vs)
 
 ac dec 400 200k 20meg
 let gain = mag(i(vs))
@@ -41,19 +56,21 @@ let fin = 1e3*floor(real(frequency[peak])/1e3 + 0.5)
 set fin_text = "$&fin"
 let step = 1/(fin*256)
 let stop = 18/fin
+let start = 9.5/fin
+set start_text = "$&start"
 set step_text = "$&step"
 set stop_text = "$&stop"
 echo "$fin_text" > dr_fin.txt
 
 * AMPLITUDE STEPS
-* Six fixed peak differential amplitudes bracket 1% THD at every corner
-echo "0.15 0.25 0.35 0.45 0.6 0.8" > dr_amplitudes.txt
-foreach amplitude 0.15 0.25 0.35 0.45 0.6 0.8
+* Six fixed peak differential amplitudes, meant to bracket 1% THD at every corner
+echo "0.05 0.1 0.15 0.25 0.4 0.6" > dr_amplitudes.txt
+foreach amplitude 0.05 0.1 0.15 0.25 0.4 0.6
   let half = $amplitude/2
   let minus = -half
   alter @vsp[sin] = [ 0 $&half $fin_text ]
   alter @vsn[sin] = [ 0 $&minus $fin_text ]
-  tran $step_text $stop_text 0 $step_text
-  wrdata dr_tran_$amplitude.txt i(vs)
+  tran $step_text $stop_text $start_text $step_text
+  wrdata dr_tran_{$amplitude}.txt i(vs)
 end
 .endc

@@ -1,22 +1,45 @@
-thd: tavdcc at f0, mid code, 0.5 Vpp differential, coherent FFT
+thd: tavdcc at f0, mid code, 0.5 Vpp differential, coherent FFT and headroom probes
+.include ../cells/tune_dac.spice
 .include ../cells/tavdcc.spice
 .include filter_bench.inc
 
-* SUPPLY AND LOAD
+* SUPPLY, REFERENCE AND LOAD
 Vdd vdd 0 {vdd}
+Iref vdd iref 50u
 Vmid mid 0 {vdd/2}
 Vs out load 0
 XL load mid 0 rppd w=2u l=15.4u
 
+* MID CODE
+Vc4 c4 0 {vdd}
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+
 * BALANCED SOURCE AT VCMO
-X1 vdd vdd inp inn out cm filter_bench code=16
+X1 vdd iref c4 c3 c2 c1 c0 inp inn out cm filter_bench
 Ep inp sp cm 0 1
 En inn sn cm 0 1
 Vsp sp 0 dc 0 ac 0.5 sin(0 0.125 1meg)
 Vsn sn 0 dc 0 ac 0.5 180 sin(0 -0.125 1meg)
 
 .control
-save i(vs)
+save i(vs) v(x1.x1.vg1) v(x1.x1.vg2) v(x1.x1.xa1) v(x1.x1.xa2) v(x1.x1.xb1) v(x1.x1.xb2)
+
+* PROBES
+* X stage and Z legs of both conveyors, for vds - vdsat and the sense currents
+foreach conveyor xa xb
+  foreach device xmsense1 xminput1 xmsense2 xminput2 xmcza xmccza xmczb xmcczb
+    save @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vds] @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vdss]
+  end
+  foreach device xmix1 xmix2 xmpza xmpcza xmpzb xmpczb
+    save @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vds] @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vdss]
+  end
+  save @n.x1.x1.{$conveyor}.xconveyor.xmsense1.nsg13_hv_nmos[ids] @n.x1.x1.{$conveyor}.xconveyor.xmsense2.nsg13_hv_nmos[ids]
+end
+
+* CENTRE FREQUENCY
 ac dec 400 200k 20meg
 let gain = mag(i(vs))
 let top = vecmax(gain)
@@ -31,11 +54,60 @@ end
 * Whole kilohertz, so that the frequency written out is exactly the one simulated
 let fin = 1e3*floor(real(frequency[peak])/1e3 + 0.5)
 set fin_text = "$&fin"
+echo "$fin_text" > thd_fin.txt
+
+* TRANSIENT
+* 10 periods to settle, then the 8 that are kept, with half a period to spare
 let step = 1/(fin*256)
 let stop = 18/fin
+let start = 9.5/fin
 alter @vsp[sin] = [ 0 0.125 $&fin ]
 alter @vsn[sin] = [ 0 -0.125 $&fin ]
-tran $&step $&stop 0 $&step
+tran $&step $&stop $&start $&step
 wrdata thd_tran.txt i(vs)
-echo "$fin_text" > thd_fin.txt
+let gates = v(x1.x1.vg1) - v(x1.x1.vg2)
+wrdata thd_gates.txt gates
+
+* HEADROOM
+* Least vds - vdsat over the kept periods, PMOS by magnitude
+let worst = 10
+foreach conveyor xa xb
+  foreach device xmsense1 xminput1 xmsense2 xminput2 xmcza xmccza xmczb xmcczb
+    let margin = vecmin(@n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vds] - @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vdss])
+    if margin < worst
+      let worst = margin
+    end
+  end
+  foreach device xmix1 xmix2 xmpza xmpcza xmpzb xmpczb
+    let margin = vecmin(abs(@n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vds]) - abs(@n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vdss]))
+    if margin < worst
+      let worst = margin
+    end
+  end
+end
+echo "margin_min_v = $&worst"
+
+* SENSE CURRENTS
+let least = 1
+foreach conveyor xa xb
+  let current = vecmin(@n.x1.x1.{$conveyor}.xconveyor.xmsense1.nsg13_hv_nmos[ids])
+  if current < least
+    let least = current
+  end
+  let current = vecmin(@n.x1.x1.{$conveyor}.xconveyor.xmsense2.nsg13_hv_nmos[ids])
+  if current < least
+    let least = current
+  end
+end
+let least = least*1e6
+echo "sense_min_ua = $&least"
+
+* X SWING
+let swing_a = vecmax(abs(v(x1.x1.xa1) - v(x1.x1.xa2)))
+let swing_b = vecmax(abs(v(x1.x1.xb1) - v(x1.x1.xb2)))
+let swing = swing_a
+if swing_b > swing_a
+  let swing = swing_b
+end
+echo "x_swing_max_v = $&swing"
 .endc

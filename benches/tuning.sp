@@ -1,42 +1,52 @@
-tuning: AC of tavdcc at codes 0, 16 and 31
+tuning: AC of tavdcc at codes 16, 31 and 0, from the settled state
+.include ../cells/tune_dac.spice
 .include ../cells/tavdcc.spice
 .include filter_bench.inc
 
-* SUPPLY AND LOAD
+* SUPPLY, REFERENCE AND LOAD
 Vdd vdd 0 {vdd}
+Iref vdd iref 50u
 Vmid mid 0 {vdd/2}
+Vs out load 0
+XL load mid 0 rppd w=2u l=15.4u
 
-* CODE 0
-X0 vdd vdd p0 n0 o0 cm0 filter_bench code=0
-E0p p0 cp0 cm0 0 1
-E0n n0 cn0 cm0 0 1
-V0p cp0 0 dc 0 ac 0.5
-V0n cn0 0 dc 0 ac 0.5 180
-Vs0 o0 l0 0
-XL0 l0 mid 0 rppd w=2u l=15.4u
+* CODE PINS
+* Each pin follows the logic level by a gain of 1 or 0
+Vhigh high 0 {vdd}
+Ec4 c4 0 high 0 1
+Ec3 c3 0 high 0 0
+Ec2 c2 0 high 0 0
+Ec1 c1 0 high 0 0
+Ec0 c0 0 high 0 0
 
-* CODE 16
-X16 vdd vdd p16 n16 o16 cm16 filter_bench code=16
-E16p p16 cp16 cm16 0 1
-E16n n16 cn16 cm16 0 1
-V16p cp16 0 dc 0 ac 0.5
-V16n cn16 0 dc 0 ac 0.5 180
-Vs16 o16 l16 0
-XL16 l16 mid 0 rppd w=2u l=15.4u
-
-* CODE 31
-X31 vdd vdd p31 n31 o31 cm31 filter_bench code=31
-E31p p31 cp31 cm31 0 1
-E31n n31 cn31 cm31 0 1
-V31p cp31 0 dc 0 ac 0.5
-V31n cn31 0 dc 0 ac 0.5 180
-Vs31 o31 l31 0
-XL31 l31 mid 0 rppd w=2u l=15.4u
+* BALANCED SOURCE AT VCMO
+X1 vdd iref c4 c3 c2 c1 c0 inp inn out cm filter_bench
+Ep inp sp cm 0 1
+En inn sn cm 0 1
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac 0.5 180
 
 .control
-save i(vs0) i(vs16) i(vs31) v(cm16)
-op
-echo "vcmo_v = $&v(cm16)"
+save i(vs) v(cm) v(x1.x1.v1) v(x1.x1.v2)
+
+* MID CODE
 ac dec 200 50k 50meg
-wrdata tuning_ac.txt i(vs0) i(vs16) i(vs31)
+wrdata tuning_16.txt i(vs)
+
+* CODE 31
+alter ec3 gain = 1
+alter ec2 gain = 1
+alter ec1 gain = 1
+alter ec0 gain = 1
+ac dec 200 50k 50meg
+wrdata tuning_31.txt i(vs)
+
+* CODE 0
+alter ec4 gain = 0
+alter ec3 gain = 0
+alter ec2 gain = 0
+alter ec1 gain = 0
+alter ec0 gain = 0
+ac dec 200 50k 50meg
+wrdata tuning_0.txt i(vs)
 .endc

@@ -1,8 +1,5 @@
 .subckt tavdcc INP INN OUT VCMO IREF D4 D3 D2 D1 D0 VDD VSS
-.include dccii_core.spice
-.include tune_dac.spice
-.include cm_ref.spice
-.include bias_tree.spice
+* Children dccii_core, tune_dac, cm_ref and bias_tree come from the deck
 
 * BIAS
 Xbias IREF IB_A IB_B IB_DAC1 IB_DAC2 IB_CM VDD VSS bias_tree

@@ -1,6 +1,5 @@
 .subckt tune_dac D4 D3 D2 D1 D0 VG1 VG2 IB1 IB2 VDD VSS
-.include dac_string.spice
-.include dac_buffer.spice
+* Children dac_string and dac_buffer come from the deck
 
 * STRING
 Xstring D4 D3 D2 D1 D0 TAP VG2T VDD VSS dac_string

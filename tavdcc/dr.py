@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from .figures import report
@@ -5,32 +7,114 @@ from .spectrum import MeasurementError, harmonics, read_value, read_wrdata, rms_
 
 PERIODS = 8
 ONE_PERCENT_DB = -40.0
+BAND = (1e5, 1e7)
+
+# NOISE GROUPS
+# Device paths below the bench's filter instance X1, in the order they are tried
+GROUPS = (
+    ("pair_b", r"^[a-z]\.x1\.x1\.xb\.xpair\."),
+    ("pair_a", r"^[a-z]\.x1\.x1\.xa\.xpair\."),
+    ("followers_b", r"^[a-z]\.x1\.x1\.xb\.xconveyor\.xm(tail|fy|fx|fd|fo)[12]\."),
+    ("copies_b", r"^[a-z]\.x1\.x1\.xb\."),
+    ("conveyor_a", r"^[a-z]\.x1\.x1\.xa\."),
+    ("references", r"^[a-z]\.x1\.x1\."),
+    ("source", r"^[a-z]\.x1\."),
+    ("load", r"^[a-z]\.xl\."),
+)
 
 
-def one_percent_amplitude(amplitudes, thd):
-    """Output amplitude where THD first rises through 1%, interpolated in log amplitude against dB."""
-    amplitudes = np.asarray(amplitudes, float)
+def one_percent_amplitude(steps, outputs, thd):
+    """Output amplitude where THD first rises through 1% as the input steps up.
+
+    Taken in the order of the input steps, not of the outputs, since an output that
+    collapses at a large input must not count as a small one. Interpolated in log
+    output amplitude against dB between the last step below and the first above.
+    """
+    steps = np.asarray(steps, float)
+    outputs = np.asarray(outputs, float)
     thd = np.asarray(thd, float)
-    order = np.argsort(amplitudes)
-    amplitudes, thd = amplitudes[order], thd[order]
+    if not steps.size == outputs.size == thd.size or steps.size < 2:
+        raise MeasurementError("steps, outputs and THD differ in number or are fewer than two")
+    order = np.argsort(steps)
+    steps, outputs, thd = steps[order], outputs[order], thd[order]
     above = np.nonzero(thd >= ONE_PERCENT_DB)[0]
     if above.size == 0:
-        raise MeasurementError(f"THD stays below 1% up to {amplitudes[-1]:.3g}")
+        raise MeasurementError(f"THD stays below 1% up to the step {steps[-1]:.3g}")
     first = above[0]
     if first == 0:
-        raise MeasurementError(f"THD is above 1% already at {amplitudes[0]:.3g}")
-    x = np.log(amplitudes[first - 1:first + 1])
+        raise MeasurementError(f"THD is above 1% already at the step {steps[0]:.3g}")
+    x = np.log(outputs[first - 1:first + 1])
     y = thd[first - 1:first + 1]
     return float(np.exp(x[0] + (ONE_PERCENT_DB - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def read_noise(path):
+    """Frequency, total output spectrum and each device's spectrum from a wrdata file with names.
+
+    ngspice writes names that hold spaces (a resistor's 'body thermal noise'), so a word that
+    does not start a vector name belongs to the one before it.
+    """
+    try:
+        with open(path) as handle:
+            words = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    names = []
+    for word in words:
+        if word.startswith(("onoise", "inoise", "frequency")) or not names:
+            names.append(word)
+        else:
+            names[-1] += " " + word
+    if len(names) != data.shape[1] or data.shape[0] < 2 or names[0] != "frequency":
+        raise MeasurementError(f"{path}: {len(names)} names for {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not a number")
+    frequency = data[:, 0]
+    if "onoise_spectrum" not in names:
+        raise MeasurementError(f"{path}: no onoise_spectrum")
+    total = data[:, names.index("onoise_spectrum")]
+    # A device's own spectrum has no part name after it; its parts carry one
+    devices = {}
+    for index, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        device = name[len("onoise_"):]
+        if " " in name or any(other != device and device.startswith(other + "_") for other in devices):
+            continue
+        devices[device] = data[:, index]
+    return frequency, total, devices
+
+
+def group_noise(frequency, total, devices):
+    """Mean-square noise over the band by group; the devices must add up to the total."""
+    squares = {name: 0.0 for name, _ in GROUPS}
+    summed = np.zeros_like(total)
+    for device, density in devices.items():
+        for name, pattern in GROUPS:
+            if re.search(pattern, device):
+                squares[name] += rms_band(frequency, density, *BAND) ** 2
+                break
+        else:
+            raise MeasurementError(f"device {device} is in no noise group")
+        summed += density ** 2
+    if not np.allclose(np.sqrt(summed), total, rtol=0.02, atol=0):
+        raise MeasurementError("the devices' noise does not add up to the total")
+    return squares
 
 
 def measure(folder):
     frequency = read_value(folder / "dr_fin.txt")
     noise_total = read_value(folder / "dr_noise_total.txt")
-    noise_frequency, (density,) = read_wrdata(folder / "dr_noise.txt", 1)
-    noise = rms_band(noise_frequency, density, 1e5, 1e7)
+    noise_frequency, density, devices = read_noise(folder / "dr_noise.txt")
+    noise = rms_band(noise_frequency, density, *BAND)
     if not 0.8 < noise / noise_total < 1.25:
         raise MeasurementError(f"integrated noise {noise:.3g} A disagrees with ngspice's {noise_total:.3g} A")
+    squares = group_noise(noise_frequency, density, devices)
+    # The load's own noise is left out
+    filter_noise = np.sqrt(max(noise ** 2 - squares["load"], 0.0))
+    if filter_noise <= 0:
+        raise MeasurementError("no noise left once the load is taken out")
     try:
         steps = [float(word) for word in open(folder / "dr_amplitudes.txt").read().split()]
     except (OSError, ValueError) as error:
@@ -43,8 +127,13 @@ def measure(folder):
         amplitudes = harmonics(time, current, frequency, PERIODS)
         outputs.append(amplitudes[1])
         distortion.append(thd_db(amplitudes))
-    peak = one_percent_amplitude(outputs, distortion)
-    return {"noise_na": noise * 1e9, "i_1pct_peak_ua": peak * 1e6, "dr_db": 20 * np.log10(peak / np.sqrt(2) / noise)}
+    peak = one_percent_amplitude(steps, outputs, distortion)
+    results = {"noise_na": filter_noise * 1e9, "noise_load_na": np.sqrt(squares["load"]) * 1e9}
+    for name, _ in GROUPS:
+        if name != "load":
+            results[f"noise_{name}_na"] = np.sqrt(squares[name]) * 1e9
+    results.update({"i_1pct_peak_ua": peak * 1e6, "dr_db": 20 * np.log10(peak / np.sqrt(2) / filter_noise)})
+    return results
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 from .figures import report
-from .spectrum import harmonic_dbc, harmonics, read_value, read_wrdata, thd_db
+from .spectrum import harmonic_dbc, harmonics, read_value, read_wrdata, thd_db, tone
 
 PERIODS = 8
 
@@ -8,8 +8,10 @@ def measure(folder):
     frequency = read_value(folder / "thd_fin.txt")
     time, (current,) = read_wrdata(folder / "thd_tran.txt", 1)
     amplitudes = harmonics(time, current, frequency, PERIODS)
+    gate_time, (gates,) = read_wrdata(folder / "thd_gates.txt", 1)
     return {"f0_mhz": frequency / 1e6, "out_peak_ua": amplitudes[1] * 1e6, "thd_db": thd_db(amplitudes),
-            "hd2_dbc": harmonic_dbc(amplitudes, 2), "hd3_dbc": harmonic_dbc(amplitudes, 3)}
+            "hd2_dbc": harmonic_dbc(amplitudes, 2), "hd3_dbc": harmonic_dbc(amplitudes, 3),
+            "vg_f0_mv": tone(gate_time, gates, frequency, PERIODS) * 1e3}
 
 
 if __name__ == "__main__":

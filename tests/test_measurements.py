@@ -69,8 +69,9 @@ def test_bandpass_refuses_a_peak_at_the_edge():
 
 def test_tuning_reads_three_codes_in_order(tmp_path):
     frequency = np.logspace(np.log10(5e4), np.log10(5e7), 601)
-    write_ac(tmp_path / "tuning_ac.txt", frequency, biquad(frequency, 0.5e6, 1, 1e-4), biquad(frequency, 1.9e6, 0.95, 1e-4),
-             biquad(frequency, 3.2e6, 1, 1e-4))
+    write_ac(tmp_path / "tuning_0.txt", frequency, biquad(frequency, 0.5e6, 1, 1e-4))
+    write_ac(tmp_path / "tuning_16.txt", frequency, biquad(frequency, 1.9e6, 0.95, 1e-4))
+    write_ac(tmp_path / "tuning_31.txt", frequency, biquad(frequency, 3.2e6, 1, 1e-4))
     figures = tuning.measure(tmp_path)
     assert figures["f0_min_mhz"] == pytest.approx(0.5, rel=3e-3)
     assert figures["f0_max_mhz"] == pytest.approx(3.2, rel=3e-3)
@@ -91,23 +92,48 @@ def test_rms_band_needs_the_whole_band():
 # ONE PERCENT
 @pytest.mark.parametrize("order", [1, -1])
 def test_one_percent_amplitude_either_order(order):
+    steps = np.array([0.1, 0.2, 0.3, 0.4])
     amplitudes = np.array([10e-6, 20e-6, 30e-6, 40e-6])
     distortion = -40 + 40 * np.log10(amplitudes / 25e-6)
-    assert dr.one_percent_amplitude(amplitudes[::order], distortion[::order]) == pytest.approx(25e-6, rel=1e-6)
+    found = dr.one_percent_amplitude(steps[::order], amplitudes[::order], distortion[::order])
+    assert found == pytest.approx(25e-6, rel=1e-6)
+
+
+def test_one_percent_amplitude_ignores_a_collapsed_output():
+    # The largest step gives a small, badly distorted output, which must not count as a small one
+    steps = [0.05, 0.1, 0.2, 0.6]
+    outputs = [10e-6, 20e-6, 40e-6, 8e-6]
+    distortion = [-52, -46, -34, 3]
+    found = dr.one_percent_amplitude(steps, outputs, distortion)
+    assert 20e-6 < found < 40e-6
 
 
 def test_one_percent_needs_a_crossing():
     with pytest.raises(MeasurementError):
-        dr.one_percent_amplitude([1e-6, 2e-6], [-60, -50])
+        dr.one_percent_amplitude([0.1, 0.2], [1e-6, 2e-6], [-60, -50])
     with pytest.raises(MeasurementError):
-        dr.one_percent_amplitude([1e-6, 2e-6], [-30, -20])
+        dr.one_percent_amplitude([0.1, 0.2], [1e-6, 2e-6], [-30, -20])
+    with pytest.raises(MeasurementError):
+        dr.one_percent_amplitude([0.1, 0.2], [1e-6], [-50, -30])
 
 
 # BENCH FILES
-def write_dr(folder, f, noise_density, crossing, steps):
+NOISE_NAMES = ["frequency", "onoise_spectrum", "onoise_n.x1.x1.xb.xpair.xm1.nsg13_hv_nmos",
+               "onoise_n.x1.x1.xb.xpair.xm1.nsg13_hv_nmos_idid", "onoise_n.xl.nr1", "onoise_n.xl.nr1_body thermal noise"]
+
+
+def write_noise(path, filter_density, load_density, names=NOISE_NAMES, total=None):
     frequency = np.logspace(5, 7, 41)
-    np.savetxt(folder / "dr_noise.txt", np.column_stack([frequency, np.full(41, noise_density)]))
-    (folder / "dr_noise_total.txt").write_text(f"{noise_density * np.sqrt(9.9e6)}\n")
+    if total is None:
+        total = np.hypot(filter_density, load_density)
+    columns = [frequency, np.full(41, total), np.full(41, filter_density), np.full(41, filter_density),
+               np.full(41, load_density), np.full(41, load_density)]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+
+
+def write_dr(folder, f, noise_density, crossing, steps, load_density=3e-12):
+    write_noise(folder / "dr_noise.txt", noise_density, load_density)
+    (folder / "dr_noise_total.txt").write_text(f"{np.hypot(noise_density, load_density) * np.sqrt(9.9e6)}\n")
     (folder / "dr_fin.txt").write_text(f"{f}\n")
     (folder / "dr_amplitudes.txt").write_text(" ".join(f"{step:g}" for step in steps) + "\n")
     time = uneven_time(18 / f, 18 * 500)
@@ -115,6 +141,28 @@ def write_dr(folder, f, noise_density, crossing, steps):
         amplitude = 100e-6 * step
         third = amplitude * 0.01 * (amplitude / crossing) ** 2
         write_tran(folder / f"dr_tran_{step:g}.txt", time, amplitude * np.sin(2 * np.pi * f * time) + third * np.sin(6 * np.pi * f * time))
+
+
+def test_noise_groups_leave_out_the_load(tmp_path):
+    write_noise(tmp_path / "n.txt", 7e-12, 5e-12)
+    frequency, total, devices = dr.read_noise(tmp_path / "n.txt")
+    assert sorted(devices) == ["n.x1.x1.xb.xpair.xm1.nsg13_hv_nmos", "n.xl.nr1"]
+    squares = dr.group_noise(frequency, total, devices)
+    assert np.sqrt(squares["pair_b"]) == pytest.approx(7e-12 * np.sqrt(9.9e6), rel=1e-6)
+    assert np.sqrt(squares["load"]) == pytest.approx(5e-12 * np.sqrt(9.9e6), rel=1e-6)
+
+
+def test_noise_groups_refuse_a_stranger_or_a_gap(tmp_path):
+    names = NOISE_NAMES[:2] + ["onoise_n.zz.m1.nsg13_hv_nmos"] + NOISE_NAMES[3:]
+    write_noise(tmp_path / "a.txt", 7e-12, 5e-12, names=names)
+    with pytest.raises(MeasurementError):
+        dr.group_noise(*dr.read_noise(tmp_path / "a.txt"))
+    write_noise(tmp_path / "b.txt", 7e-12, 5e-12, total=20e-12)
+    with pytest.raises(MeasurementError):
+        dr.group_noise(*dr.read_noise(tmp_path / "b.txt"))
+    (tmp_path / "c.txt").write_text("frequency onoise_spectrum\n1 2 3\n")
+    with pytest.raises(MeasurementError):
+        dr.read_noise(tmp_path / "c.txt")
 
 
 def test_dynamic_range_of_known_files(tmp_path):
@@ -143,7 +191,9 @@ def test_thd_of_known_files(tmp_path):
     time = uneven_time(18 / f, 18 * 400)
     write_tran(tmp_path / "thd_tran.txt", time, 30e-6 * np.sin(2 * np.pi * f * time) + 0.3e-6 * np.sin(4 * np.pi * f * time))
     (tmp_path / "thd_fin.txt").write_text("1200000\n")
+    write_tran(tmp_path / "thd_gates.txt", time, 2e-3 * np.sin(2 * np.pi * f * time + 0.3) + 0.5e-3 * np.sin(4 * np.pi * f * time))
     figures = thd.measure(tmp_path)
+    assert figures["vg_f0_mv"] == pytest.approx(2, rel=1e-3)
     assert figures["thd_db"] == pytest.approx(-40, abs=0.05)
     assert figures["hd2_dbc"] == pytest.approx(-40, abs=0.05)
     assert figures["out_peak_ua"] == pytest.approx(30, rel=1e-3)

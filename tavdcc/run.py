@@ -1,0 +1,147 @@
+"""Whole-filter benches: each corner's settled state, then the bench from it.
+
+Newton's method from zero fails on the whole filter at some corners and codes,
+and ngspice then falls back to a transient operating point that can end in a
+wrong state and still report success. So a supply ramp (benches/startup.sp)
+is simulated first at the same corner and sample, its final node voltages
+become .nodeset lines, and the bench deck solves its operating point from
+there. A run whose log shows the transient fallback, an abort or an error fails.
+"""
+import os
+import re
+import subprocess
+import sys
+from importlib import import_module
+from pathlib import Path
+
+import numpy as np
+
+from .spectrum import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|-nan|inf|-inf)\s*$")
+FAILED = ("Transient op started", "simulation(s) aborted", "Error", "error:", "DC solution failed",
+          "Timestep too small", "timestep too small", "not available or has zero length", "no such vector",
+          "no such variable")
+# Settled means the last 10 us moved no node of the signal path by more than this
+SETTLED_VOLTS = 2e-3
+SETTLE_NODES = ("cm", "x1.x1.v1", "x1.x1.v2", "x1.x1.vg1", "x1.x1.vg2")
+SETTLE_CHECK_S = 10e-6
+# Deck name and the module that measures its files
+MEASURES = {"tuning": "tuning", "thd": "thd", "dynamic_range": "dr", "function": "function"}
+
+
+def spiceinit(folder, pdk_root):
+    """One thread a run and the kit's compiled device models."""
+    osdi = sorted(Path(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi").glob("*.osdi"))
+    if not osdi:
+        raise MeasurementError(f"no compiled device models under {pdk_root}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(name, includes, folder):
+    """The bench deck with absolute includes and the given files after its title."""
+    source = BENCHES / f"{name}.sp"
+    lines = source.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"empty deck {source}")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not Path(match.group(1)).is_absolute():
+            line = f".include {(BENCHES / match.group(1)).resolve()}"
+        body.append(line)
+    text = "\n".join([lines[0]] + [f".include {path}" for path in includes] + body) + "\n"
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def simulate(path, folder):
+    """Run ngspice on a deck in the run folder; any sign of failure raises."""
+    log = folder / f"{path.stem}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {done.returncode} on {path.name}, see {log}")
+    for sign in FAILED:
+        if sign in text:
+            raise MeasurementError(f"'{sign}' in {log}")
+    return text
+
+
+def nodesets(path):
+    """The final voltage of every node inside the filter instance X1, as .nodeset lines."""
+    with open(path) as handle:
+        names = handle.readline().split()
+    if not names or names[0] != "time":
+        raise MeasurementError(f"{path} has no header of vector names")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasurementError(f"{path} holds {data.shape} values for {len(names)} names")
+    if not np.all(np.isfinite(data[-1])):
+        raise MeasurementError(f"{path} ends in values that are not finite")
+    time = data[:, 0]
+    late = np.searchsorted(time, time[-1] - SETTLE_CHECK_S)
+    for node in SETTLE_NODES:
+        if node not in names:
+            raise MeasurementError(f"{path} lacks node {node}")
+        column = data[late:, names.index(node)]
+        if np.ptp(column) > SETTLED_VOLTS:
+            raise MeasurementError(f"{node} still moves {np.ptp(column) * 1e3:.1f} mV at the end of {path.name}")
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in zip(names, data[-1])
+             if name.startswith("x1.") and "#" not in name]
+    if not lines:
+        raise MeasurementError(f"{path} has no node inside X1")
+    return lines
+
+
+def figures(log_text):
+    """Lines 'name = value' that a deck echoed."""
+    found = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run(bench, folder, header, netlist, pdk_root):
+    if bench not in MEASURES:
+        raise MeasurementError(f"no whole-filter bench {bench}")
+    spiceinit(folder, pdk_root)
+    includes = [header, netlist]
+    simulate(deck("startup", includes, folder), folder)
+    (folder / "nodeset.inc").write_text("\n".join(nodesets(folder / "startup.txt")) + "\n")
+    text = simulate(deck(bench, includes + [folder / "nodeset.inc"], folder), folder)
+    results = figures(text)
+    module = import_module(f"tavdcc.{MEASURES[bench]}")
+    results.update(module.measure(folder))
+    return results
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m tavdcc.run BENCH", file=sys.stderr)
+        return 2
+    try:
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise MeasurementError(f"not set: {' '.join(missing)}")
+        results = run(argv[1], Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                      Path(os.environ["SIGNOFF_NETLIST"]), os.environ.get("PDK_ROOT", "/opt/pdk"))
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
