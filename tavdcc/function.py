@@ -7,18 +7,27 @@ from .spectrum import MeasurementError, read_value, read_wrdata, tone
 PERIODS = 25
 HIGH_PERIODS = 114
 TONE_VOLTS = 0.1
+# Columns of function_tran.txt, in the deck's order of filters
+STARTS = ("ramp", "late_iref")
 
 
 def measure(folder):
     frequency = read_value(folder / "function_fin.txt")
     ac_peak = read_value(folder / "function_ac_peak.txt")
-    time, (current,) = read_wrdata(folder / "function_tran.txt", 1)
-    passed = tone(time, current, frequency, PERIODS)
-    rejected = tone(time, current, frequency * HIGH_PERIODS / PERIODS, HIGH_PERIODS)
-    transconductance = passed / TONE_VOLTS
-    if not 0.5 < transconductance / ac_peak < 2:
-        raise MeasurementError(f"the tone at f0 gives {transconductance:.3g} S after power-up, the AC run {ac_peak:.3g} S")
-    return {"pass_gm_us": transconductance * 1e6, "rejection_db": 20 * np.log10(passed / rejected)}
+    time, currents = read_wrdata(folder / "function_tran.txt", len(STARTS))
+    results = {}
+    for start, current in zip(STARTS, currents):
+        passed = tone(time, current, frequency, PERIODS)
+        rejected = tone(time, current, frequency * HIGH_PERIODS / PERIODS, HIGH_PERIODS)
+        transconductance = passed / TONE_VOLTS
+        # A filter left dead or in a wrong state fails the bench, whatever its ratio
+        if not 0.5 < transconductance / ac_peak < 2:
+            raise MeasurementError(f"after the start {start} the tone at f0 gives {transconductance:.3g} S, "
+                                   f"the AC run {ac_peak:.3g} S")
+        results[f"pass_gm_{start}_us"] = transconductance * 1e6
+        results[f"rejection_{start}_db"] = 20 * np.log10(passed / rejected)
+    results["rejection_db"] = min(results[f"rejection_{start}_db"] for start in STARTS)
+    return results
 
 
 if __name__ == "__main__":

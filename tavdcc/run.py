@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spectrum import MeasurementError
+from .spectrum import MeasurementError, read_value
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -30,6 +30,9 @@ SETTLE_NODES = ("cm", "x1.x1.v1", "x1.x1.v2", "x1.x1.vg1", "x1.x1.vg2")
 SETTLE_CHECK_S = 10e-6
 # Deck name and the module that measures its files
 MEASURES = {"tuning": "tuning", "thd": "thd", "dynamic_range": "dr", "function": "function"}
+# Decks run before a bench's own, from the settled state; the bench's own deck then
+# starts from zero with no .nodeset, since ngspice takes nodesets as the state at time zero under uic
+BEFORE = {"function": "function_f0"}
 
 
 def spiceinit(folder, pdk_root):
@@ -74,8 +77,8 @@ def simulate(path, folder):
     return text
 
 
-def nodesets(path):
-    """The final voltage of every node inside the filter instance X1, as .nodeset lines."""
+def nodesets(path, instances=("x1",)):
+    """The final voltage of every node inside the filter instance X1, as .nodeset lines for each instance."""
     with open(path) as handle:
         names = handle.readline().split()
     if not names or names[0] != "time":
@@ -93,8 +96,8 @@ def nodesets(path):
         column = data[late:, names.index(node)]
         if np.ptp(column) > SETTLED_VOLTS:
             raise MeasurementError(f"{node} still moves {np.ptp(column) * 1e3:.1f} mV at the end of {path.name}")
-    lines = [f".nodeset v({name})={value:.6g}" for name, value in zip(names, data[-1])
-             if name.startswith("x1.") and "#" not in name]
+    lines = [f".nodeset v({instance}{name[2:]})={value:.6g}" for instance in instances
+             for name, value in zip(names, data[-1]) if name.startswith("x1.") and "#" not in name]
     if not lines:
         raise MeasurementError(f"{path} has no node inside X1")
     return lines
@@ -116,8 +119,15 @@ def run(bench, folder, header, netlist, pdk_root):
     spiceinit(folder, pdk_root)
     includes = [header, netlist]
     simulate(deck("startup", includes, folder), folder)
-    (folder / "nodeset.inc").write_text("\n".join(nodesets(folder / "startup.txt")) + "\n")
-    text = simulate(deck(bench, includes + [folder / "nodeset.inc"], folder), folder)
+    settled = folder / "nodeset.inc"
+    settled.write_text("\n".join(nodesets(folder / "startup.txt")) + "\n")
+    if bench in BEFORE:
+        simulate(deck(BEFORE[bench], includes + [settled], folder), folder)
+        frequency = read_value(folder / "function_fin.txt")
+        (folder / "function_fin.inc").write_text(f".param fin = {frequency:.12g}\n")
+        text = simulate(deck(bench, includes + [folder / "function_fin.inc"], folder), folder)
+    else:
+        text = simulate(deck(bench, includes + [settled], folder), folder)
     results = figures(text)
     module = import_module(f"tavdcc.{MEASURES[bench]}")
     results.update(module.measure(folder))

@@ -1,0 +1,72 @@
+Design notes
+============
+
+Each note is a design failure we met in the first cut, with its cause and the fix. Figures come from the
+schematic at tt unless a note says otherwise, from the bench it names.
+
+Reference and window
+--------------------
+
+- **VCMO at the window midpoint.** With VCMO halfway between VTOP and VBOT, the window widened with the
+  supply, because VTOP follows VG2 and VBOT does not. The IX replica then ran at about 230 uA at tt
+  against a budget of 155 uA. We now hold the half-window at 3/16 of VDD - VTOP with a ratio of equal
+  rhigh units that an amplifier hangs from VTOP, and put the same voltage across the IX replica. The
+  cm_ref_dc bench gives VTOP, VBOT and VCMO of 1.560, 0.741 and 1.242 V at tt.
+- **Half-window from a resistor drop.** A fixed current into one rppd gave a half-window that followed
+  the resistor corner by about 11%. The ratio of equal units above removes it.
+- **VCMO follows the IX load.** VCMO moves 39 to 52 mV into 100 kohm. Nothing in the filter loads it
+  with DC current, so we left the follower at 8 uA.
+
+Tuning path
+-----------
+
+- **Buffer phase margin.** The first DAC buffer had 53 degrees with its real load. A Miller capacitor of
+  3 pF with an rppd zero resistor of about 13 kohm gives 77 to 90 degrees at every corner (buffer_loop).
+- **VG1 lagging VG2 at power-up.** VG2 came from the string top directly while VG1 waited for its buffer,
+  so for a while VG1 sat below VG2 and the pair conducted the wrong way. VG2 now has its own buffer,
+  matched to VG1's, with equal isolation and decoupling.
+
+Conveyor
+--------
+
+- **Z-leg PMOS copies in triode.** The thd bench shows XMpza and XMpzb of both conveyors 20 to 40 mV
+  into triode at the peaks of a 0.5 Vpp input (``margin_min_v`` = -0.039 V). Their cascode gate sits an
+  800 ohm drop below the mirror gate, which is too little at the 280 uA peak branch current. Not fixed
+  yet. A larger drop costs the ZB cascode its headroom at 3.0 V, so this needs a fixed cascode bias.
+
+Whole filter
+------------
+
+- **Dead state.** The first operating point of the whole filter had V1 and V2 near 3.25 V with both
+  conveyors cut off, and the loop held it. We added a PMOS clamp from each of V1 and V2 to VSS, gated by
+  VCMO, which turns on only about |VTP| above VCMO. A 1 um by 4 um clamp lost to conveyor B's Z output
+  (49 uA). 20 um by 1 um, two fingers, wins and leaks 0.2 pA in normal operation.
+- **Q below target.** With C1 = 15.4 pF and C2 = 12.6 pF the tuning bench measured Q = 0.89 at tt,
+  marginal for the function row. C1 = C2 = 13.9 pF (design Q 1.0) gives 0.985.
+- **Operating point by Newton.** Newton's method from zero fails on the whole filter at several corners,
+  codes and mismatch samples, with NaN in the string resistors. ngspice then falls back to a transient
+  operating point that reported success with wrong states (VCMO at 1.68 V and at 5 mV against 1.24 V).
+  Its supply ramp leaves current sources at full value, which is not a power-up. The whole-filter benches
+  now first simulate a supply and reference ramp at the same corner and sample, settle it, and take its
+  final node voltages as .nodeset lines. A run whose log shows the transient fallback fails. Two of the
+  20 mismatch samples of the thd bench still give no operating point at tt (samples 8 and 13).
+- **Nodesets under uic.** ngspice takes .nodeset values as the state at time zero of a transient with
+  uic, so a power-up from zero cannot share a deck with them. The function bench finds f0 in a deck of
+  its own (function_f0) and then starts from zero.
+
+Linearity and noise
+-------------------
+
+- **THD.** The thd bench gives -35.5 dB at tt (the specification's limit is -46 dB), with HD2 at
+  -35.8 dBc and HD3 at -55.0 dBc. The mismatch run spreads it from -27.8 to -44.2 dB over the 18 samples
+  that converge. Each pair device carries a branch current of up to 280 uA for a 46 uA output, because
+  both devices sit at about 0.4 V overdrive, so any even-order error in the X followers or in the copy
+  paths (the PMOS copies in triode above) is a large share of the output. The next attempt lowers the
+  common overdrive of the pairs and fixes the Z-leg cascode bias.
+- **Dynamic range.** The output noise at tt is 62 nA from 0.1 to 10 MHz with the load left out, against
+  a budget of 25 nA at ss_hot. By group: copies of conveyor B 43 nA, conveyor A 31 nA, followers of
+  conveyor B 28 nA, pair B 13 nA, pair A 6 nA, references 6 nA. Conveyor A's devices reach OUT far
+  less shaped than the budget assumed. With 1% THD near 30 uA peak this gives about 51 dB against 58 dB.
+- **Large-signal collapse.** At 0.4 V peak differential the output at f0 falls from 46 to 32 uA with
+  -11.5 dB of THD, and at 0.6 V to 10 uA. The dynamic_range measure first sorted its steps by output
+  amplitude and so took the collapsed step for a small one. It now takes the steps in input order.
