@@ -7,16 +7,20 @@ from .spectrum import MeasurementError, read_value, read_wrdata, tone
 PERIODS = 25
 HIGH_PERIODS = 114
 TONE_VOLTS = 0.1
-# Columns of function_tran.txt, in the deck's order of filters
-STARTS = ("ramp", "late_iref")
+# Files and their columns, in the decks' order of filters
+RUNS = (("function_tran.txt", ("ramp", "late_iref")), ("function_forced.txt", ("from_vdd", "from_vss")))
+STARTS = tuple(start for _, starts in RUNS for start in starts)
 
 
 def measure(folder):
     frequency = read_value(folder / "function_fin.txt")
     ac_peak = read_value(folder / "function_ac_peak.txt")
-    time, currents = read_wrdata(folder / "function_tran.txt", len(STARTS))
     results = {}
-    for start, current in zip(STARTS, currents):
+    runs = []
+    for name, starts in RUNS:
+        time, currents = read_wrdata(folder / name, len(starts))
+        runs += [(start, time, current) for start, current in zip(starts, currents)]
+    for start, time, current in runs:
         passed = tone(time, current, frequency, PERIODS)
         rejected = tone(time, current, frequency * HIGH_PERIODS / PERIODS, HIGH_PERIODS)
         transconductance = passed / TONE_VOLTS

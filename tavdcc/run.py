@@ -33,6 +33,8 @@ MEASURES = {"tuning": "tuning", "thd": "thd", "dynamic_range": "dr", "function":
 # Decks run before a bench's own, from the settled state; the bench's own deck then
 # starts from zero with no .nodeset, since ngspice takes nodesets as the state at time zero under uic
 BEFORE = {"function": "function_f0"}
+# Decks run after a bench's own, from the settled state of each listed filter instance
+AFTER = {"function": ("function_forced", ("x1", "x2"))}
 
 
 def spiceinit(folder, pdk_root):
@@ -128,6 +130,11 @@ def run(bench, folder, header, netlist, pdk_root):
         text = simulate(deck(bench, includes + [folder / "function_fin.inc"], folder), folder)
     else:
         text = simulate(deck(bench, includes + [settled], folder), folder)
+    if bench in AFTER:
+        name, instances = AFTER[bench]
+        each = folder / "nodeset_each.inc"
+        each.write_text("\n".join(nodesets(folder / "startup.txt", instances)) + "\n")
+        text += simulate(deck(name, includes + [folder / "function_fin.inc", each], folder), folder)
     results = figures(text)
     module = import_module(f"tavdcc.{MEASURES[bench]}")
     results.update(module.measure(folder))

@@ -211,13 +211,16 @@ def test_thd_fails_on_garbled_files(tmp_path):
 
 def write_function(folder, f, passed, rejected, ac_peak, dead=None):
     time = uneven_time(29e-6 + 25 / f, 40000)[1:]
-    signals = []
-    for start in function.STARTS:
-        scale = 1e-4 if start == dead else 1.0
-        signals.append(scale * (passed * np.sin(2 * np.pi * f * time) + rejected * np.sin(2 * np.pi * 4.56 * f * time)))
-    # The last start rejects a little less, so the figure must be the worst of the four
-    signals[-1] = signals[-1] + rejected * 0.5 * np.sin(2 * np.pi * 4.56 * f * time)
-    write_tran(folder / "function_tran.txt", time, *signals)
+    for name, starts in function.RUNS:
+        signals = []
+        for start in starts:
+            scale = 1e-4 if start == dead else 1.0
+            signal = passed * np.sin(2 * np.pi * f * time) + rejected * np.sin(2 * np.pi * 4.56 * f * time)
+            # The start from VSS rejects a little less, so the figure must be the worst of the four
+            if start == "from_vss":
+                signal = signal + rejected * 0.5 * np.sin(2 * np.pi * 4.56 * f * time)
+            signals.append(scale * signal)
+        write_tran(folder / name, time, *signals)
     (folder / "function_fin.txt").write_text(f"{f}\n")
     (folder / "function_ac_peak.txt").write_text(f"{ac_peak}\n")
 
@@ -230,7 +233,7 @@ def test_function_rejection_is_the_worst_start(tmp_path):
     assert figures["pass_gm_ramp_us"] == pytest.approx(136, rel=1e-2)
 
 
-@pytest.mark.parametrize("dead", ["ramp", "late_iref"])
+@pytest.mark.parametrize("dead", ["from_vdd", "late_iref"])
 def test_function_fails_when_a_start_leaves_the_filter_dead(tmp_path, dead):
     write_function(tmp_path, 1.9e6, 13.6e-6, 3.4e-6, 136e-6, dead=dead)
     with pytest.raises(MeasurementError):
@@ -239,8 +242,8 @@ def test_function_fails_when_a_start_leaves_the_filter_dead(tmp_path, dead):
 
 def test_function_fails_on_a_missing_column(tmp_path):
     write_function(tmp_path, 1.9e6, 13.6e-6, 3.4e-6, 136e-6)
-    data = np.loadtxt(tmp_path / "function_tran.txt")
-    np.savetxt(tmp_path / "function_tran.txt", data[:, :2])
+    data = np.loadtxt(tmp_path / "function_forced.txt")
+    np.savetxt(tmp_path / "function_forced.txt", data[:, :2])
     with pytest.raises(MeasurementError):
         function.measure(tmp_path)
 

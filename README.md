@@ -1,0 +1,78 @@
+# tavdcc
+
+tavdcc is a tunable continuous-time bandpass biquad for an IF channel in IHP SG13G2 (sg13_hv devices,
+3.0 to 3.6 V). It takes a balanced input voltage and gives an output current. A 5-bit code tunes the
+centre frequency f0 over 0.7 to 2.0 MHz at the typical corner, with Q near 1.
+
+Two second-generation differential current conveyors (DCCII) carry ohmic NMOS pairs whose conductance
+G is set by the gate difference VG1 - VG2. Conveyor A integrates the input against V2 into C1 and C2,
+and conveyor B closes the loop and gives the output current. A 5-bit rhigh string DAC with two matched
+Miller buffers drives VG1 and VG2, cm_ref sets the input common mode (VCMO) and the conveyors' X bias
+(IX) from the pair's own window, and a mirror tree from a 50 uA reference biases every block.
+
+```
+            +------------------- cm_ref -------------------+
+            |  VCMO            IX_A, IX_B         VG1, VG2 |
+            v                                              ^
+ INP --+-> [P  dccii_core A  Y] <-- V2                     |
+       |        ZA -> V1 (C1)   ZB -> V2 (C2)         tune_dac
+ INN --+-> [P  dccii_core B  Y] <-- V1              (string, two buffers)
+                ZA -> V2        ZB -> OUT                  ^
+                                                     D4..D0
+ IREF --> bias_tree --> conveyors, DAC buffers, cm_ref
+```
+
+Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the
+device. The string DAC's netlist is typed out by `cells/dac_string.py` and says so. Device sizes come
+from the project's gm/ID tables in `tables/`, which `make tables` writes from ngspice runs on the kit.
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | function |
+| --- | --- | --- |
+| INP, INN | input | balanced input voltage, common mode at VCMO, source impedance at most 25 ohm per pin |
+| OUT | output | output current, into a load near VDD/2 |
+| VCMO | output | input common-mode reference; a reference only, it sinks at most 8 uA |
+| IREF | input | 50 uA reference current into the pin |
+| D4 to D0 | input | tuning code, D4 the most significant bit, CMOS levels from VDD |
+| VDD, VSS | supply | 3.0 to 3.6 V |
+
+VCMO must be read by the input driver, not loaded by it. A driver that returns its pin currents
+through VCMO (the integrator current of C1 and C2 flows in INN) drives the common mode into a slow
+oscillation between about 0.9 and 1.9 V.
+
+## Use
+
+The project needs ngspice 45 with the kit's compiled device models, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this workplace.
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
+failure is on the pending list in `signoff/pending`.
+
+The main job runs the whole-filter benches at the typical corner:
+
+    make main
+
+The tests build the tables, run `signoff run` on each configuration in `signoff/`, and then the
+project's own tests of its measurement code:
+
+    make check
+
+`.ci/run` installs what the tests need and runs `make check`. One bench at one corner runs as
+`make thd CORNER=tt`.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` that prints its figures as `name = value`. The
+whole-filter benches (tuning, thd, dynamic_range, function) run through `tavdcc/run.py`, which first
+simulates a supply and reference ramp at the same corner and sample (`benches/startup.sp`) and hands
+its settled node voltages to the bench deck as .nodeset lines. Newton's method from zero does not find
+the operating point of the whole filter at every corner, and ngspice's fallback can end in a wrong
+state (see the design notes). The measurement code in `tavdcc/` reads what the decks write, and
+`tests/` holds its tests.
+
+`doc/design_review.rst` is the review table, and `doc/design_notes.rst` keeps each design failure
+with its cause and fix.
