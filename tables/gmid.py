@@ -23,8 +23,8 @@ CORNERS = {
     "ff_cold": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", temp=-40, vdd=3.6),
 }
 
-# Channel common mode of the pairs, as set by cm_ref at mid code.
-VCMO = {"tt": 1.15, "ss_cold": 0.90, "ss_hot": 0.95, "ff_cold": 1.40}
+# Channel common mode of the pairs at mid code, as the cm_ref_dc bench measures it
+VCMO = {"tt": 1.242, "ss_cold": 0.952, "ss_hot": 1.074, "ff_cold": 1.415}
 
 # SWEEPS
 LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
