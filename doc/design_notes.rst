@@ -48,25 +48,35 @@ Whole filter
   operating point that reported success with wrong states (VCMO at 1.68 V and at 5 mV against 1.24 V).
   Its supply ramp leaves current sources at full value, which is not a power-up. The whole-filter benches
   now first simulate a supply and reference ramp at the same corner and sample, settle it, and take its
-  final node voltages as .nodeset lines. A run whose log shows the transient fallback fails. Two of the
-  20 mismatch samples of the thd bench still give no operating point at tt (samples 8 and 13).
+  final node voltages as .nodeset lines. A run whose log shows the transient fallback fails.
+- **Reference pin without a nodeset.** The first nodesets covered only the nodes inside the filter.
+  At ff_cold, and in two of the 20 mismatch samples at tt, Newton's method then started the bench's
+  IREF node at zero with 50 uA forced into a diode that was still off, and ended in NaN. The reference
+  and VCMO pins now get nodesets too, and every corner and sample converges.
 - **Nodesets under uic.** ngspice takes .nodeset values as the state at time zero of a transient with
   uic, so a power-up from zero cannot share a deck with them. The function bench finds f0 in a deck of
   its own (function_f0) and then starts from zero.
+
+- **VCMO loaded by the input driver.** A first function bench referred its drivers' negative
+  terminals to VCMO, so the input currents, the integrator current of C1 and C2 among them, returned
+  through VCMO's follower, which sinks only 8 uA. The common mode then oscillated between 0.9 and
+  1.9 V with a period near 10 us, with and without the start-up clamps and with a 40 uA sink. The
+  drivers now only read VCMO, as the plan's benches do, and the README says that VCMO is a reference.
 
 Linearity and noise
 -------------------
 
 - **THD.** The thd bench gives -35.5 dB at tt (the specification's limit is -46 dB), with HD2 at
-  -35.8 dBc and HD3 at -55.0 dBc. The mismatch run spreads it from -27.8 to -44.2 dB over the 18 samples
-  that converge. Each pair device carries a branch current of up to 280 uA for a 46 uA output, because
+  -35.8 dBc and HD3 at -55.0 dBc. The mismatch run spreads it from -27.8 to -44.2 dB over 20 samples at
+  tt, and in one sample the least sense current falls to 0.05 nA, so the X stage nearly cuts off. Each pair device carries a branch current of up to 280 uA for a 46 uA output, because
   both devices sit at about 0.4 V overdrive, so any even-order error in the X followers or in the copy
   paths (the PMOS copies in triode above) is a large share of the output. The next attempt lowers the
   common overdrive of the pairs and fixes the Z-leg cascode bias.
 - **Dynamic range.** The output noise at tt is 62 nA from 0.1 to 10 MHz with the load left out, against
   a budget of 25 nA at ss_hot. By group: copies of conveyor B 43 nA, conveyor A 31 nA, followers of
   conveyor B 28 nA, pair B 13 nA, pair A 6 nA, references 6 nA. Conveyor A's devices reach OUT far
-  less shaped than the budget assumed. With 1% THD near 30 uA peak this gives about 51 dB against 58 dB.
+  less shaped than the budget assumed. With 1% THD near 30 uA peak this gives 50.6 dB against 58 dB
+  at tt, and 48.2 dB at ss_cold, where 1% THD comes at 24 uA.
 - **Large-signal collapse.** At 0.4 V peak differential the output at f0 falls from 46 to 32 uA with
   -11.5 dB of THD, and at 0.6 V to 10 uA. The dynamic_range measure first sorted its steps by output
   amplitude and so took the collapsed step for a small one. It now takes the steps in input order.

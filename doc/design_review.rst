@@ -20,82 +20,82 @@ them come from the schematic (no block is drawn yet).
      - Class-A X stage clips at ff_cold, mid code: the VG1 device carried 206 uA peak against a fixed 150 uA bias.
      - blocker
      - The channel window hangs from VG2 through a replica, and IX comes from a pair-sized replica, so IX scales with K.
-     - thd bench prints ``sense_min_ua`` (least sense-device current over a period, above zero) at every corner. RESULT_R1
+     - thd bench prints ``sense_min_ua`` (least sense-device current over a period, above zero) at every corner. At tt the least sense current is 8.9 uA (own row sense_current). CORNERS_R1
    * - R2
      - Mobility reduction leaves HD2 in pair A, about -33 dB at OUT with a 1.2 V mean overdrive.
      - blocker
      - Pairs run at the lowest overdrive that keeps triode, about 0.5 V at VCMO.
-     - pair_dc bench prints the cross term at every corner. thd bench prints ``hd2_dbc``. RESULT_R2
+     - pair_dc bench prints the cross term at every corner. thd bench prints ``hd2_dbc``. The cross term is +3.3 uA/V2 at tt against a K of 647 uA/V2. HD2 is -35.8 dBc at tt, and the thd row is pending with its cause in the design notes.
    * - R3
      - The output noise budget did not close bottom-up (28 to 48 nA, DR 53 to 56 dB).
      - blocker
      - Bottom-up noise table, follower tails of 40 uA, degenerated PMOS copies, C1 and C2 raised to 15.4 and 12.6 pF.
-     - dynamic_range bench prints the noise of each group. RESULT_R3
+     - dynamic_range bench prints the noise of each group. At tt the output noise is 62 nA: copies of B 43, conveyor A 31, followers of B 28, pair B 13, pair A 6 and references 6 nA. The dynamic_range rows are pending.
    * - R4
      - The conveyor bench held Z at 0 V, which leaves the NMOS copy at zero VDS and reads a gain of 0.5.
      - blocker
      - Z outputs held at their operating voltages, Y at VCMO, the pair on at mid-code gates, P driven through 25 ohm.
-     - conveyor bench prints both single-path gains and the least Z-leg margin. RESULT_R4
+     - conveyor bench prints both single-path gains and the least Z-leg margin. At tt the least Z-leg margin is 0.091 V and the single-path gains are 0.998 and 1.002 (own row z_leg_margin).
    * - R5
      - A state with both X stages cut off gives zero output and no restoring force, and VG1 lagged VG2 at power-up.
      - major
      - VG2 is driven by a buffer matched to VG1's. The function bench starts from a supply ramp at every corner.
-     - function_corners. A run from forced node voltages at ff_cold. RESULT_R5
+     - function_corners. A run from forced node voltages at ff_cold. The function bench now starts four filters at every corner: a supply ramp, a reference arriving 5 us after the supply ramp ends, and V1 and V2 let go from VDD and from VSS with the supply up. At tt all four give 12.95 dB. CORNERS_R5
    * - R6
      - Gate coupling of pair A's channel charge into VG1 and VG2 gives HD2 of -52 to -46 dB.
      - major
      - Matched buffers for VG1 and VG2, equal isolation and decoupling, a tie of at least 10 pF.
-     - thd bench prints the f0 component of v(VG1) - v(VG2). RESULT_R6
+     - thd bench prints the f0 component of v(VG1) - v(VG2). At tt the f0 component of v(VG1) - v(VG2) is 0.084 mV at 0.5 Vpp.
    * - R7
      - A 50 ohm source gives -49 dB of HD2 and moves f0 by -5 to -9%.
      - major
      - At most 25 ohm per pin, and every bench uses 25 ohm. X impedance at most 10 ohm at f0.
-     - thd at ss_cold and ff_cold, tuning at every corner. RESULT_R7
+     - thd at ss_cold and ff_cold, tuning at every corner. CORNERS_R7
    * - R8
      - The tuning span was 3.3, not 2.5, so f0 at code 0 reached 0.80 MHz at ff_cold.
      - major
      - DAC ratio of 9.5 (code 0 at 0.0158 VDD), pair W/L chosen to balance the two ends.
-     - tuning at ff_cold and ss_hot. RESULT_R8
+     - tuning at ff_cold and ss_hot. At tt f0 runs from 0.376 MHz (code 0) to 3.66 MHz (code 31). CORNERS_R8
    * - R9
      - The X impedance lags each device's current, so Q reached 1.26 to 1.34 at ff_cold.
      - major
      - Conveyor bandwidth 50 MHz at ss, follower 100 MHz, X impedance 10 ohm, design Q 0.90.
-     - q_mid at every corner, conveyor bench with the pair on. RESULT_R9
+     - q_mid at every corner, conveyor bench with the pair on. Q is 0.985 at tt. CORNERS_R9
    * - R10
      - function_typical needs Q of at least 0.91 at tt. A pair device wider than 10 um leaves the model's range.
      - minor
      - Design Q rises to about 1.0 with the conveyor phase. Pair devices use two fingers.
-     - function at tt. RESULT_R10
+     - function at tt. function_typical is 12.95 dB at tt against 12 dB.
    * - R11
      - No headroom for the X and Z stacks at the lowest V2 at ss_cold (the ZB leg cut at 0.24 V of input).
      - blocker
      - VBOT is a replica of the stack at its peak current, series sensing, VG1 at the top code raised to VDD - 0.1 V.
-     - thd bench prints the least vds - vdsat of the X-stage and Z-leg devices over a period. RESULT_R11
+     - thd bench prints the least vds - vdsat of the X-stage and Z-leg devices over a period. At tt the least vds - vdsat is -0.039 V, in the Z-leg PMOS copies, and the largest |v(X1) - v(X2)| is 2.1 mV. Own row stack_headroom, pending.
    * - R12
      - A resistor drop for the half-window followed the resistor corner, so V2 passed VTOP at ff_cold.
      - major
      - VCMO from VTOP and VBOT through a ratio of equal resistors.
-     - cm_ref_dc bench prints VTOP, VBOT and VCMO at every corner. RESULT_R12
+     - cm_ref_dc bench prints VTOP, VBOT and VCMO at every corner. At tt VTOP, VBOT and VCMO are 1.560, 0.741 and 1.242 V. CORNERS_R12
    * - R13
      - The body effect between VTOP and VCMO makes r about 3, not 2.5, so the noise rose to 25 nA.
      - major
      - Noise and IX recomputed with r about 3. DR recorded as the tightest row.
-     - pair_dc bench prints g1, g2 and r at every corner. RESULT_R13
+     - pair_dc bench prints g1, g2 and r at every corner. r = g1/g2 is 2.06 at tt.
    * - R14
      - At code 31 the peak channel current exceeded a K-only IX, so the X stages cut off at the top code.
      - major
      - IX from a replica with its gate at VG1 and the half-window across its channel.
-     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. RESULT_R14
+     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. sense_min_ua as for R1. The large-signal run at code 31 is not run yet and is on the pending list. At mid code the output collapses at 0.4 V peak differential (design notes).
    * - R15
      - Two buffers at 3 mV offset sigma move f0 at code 0 by 7.5% at 3.6 V.
      - minor
      - Each buffer's offset is budgeted at 1.9 mV sigma.
-     - Tuning at ff_cold, code 0, over 20 seeds. RESULT_R15
+     - Tuning at ff_cold, code 0, over 20 seeds. Not run yet, on the pending list. The buffer offset sigma of the first cut is 1.27 mV from a quick mismatch run outside the benches.
    * - S1
      - With V1 and V2 near VDD (late IREF, or the end of an overload) both X stages are cut off and the loop can stay dead.
      - major
-     - RESULT_S1_FIX
-     - RESULT_S1
+     - A PMOS clamp from each of V1 and V2 to VSS with its gate at VCMO, which conducts only about |VTP| above VCMO, so it pulls a node back into the window and leaks 0.2 pA in normal operation. The function figure is the worst of four starts, two of them with V1 and V2 let go from a rail and one with a late reference.
+     - Fixed. Without the clamps the first whole-filter operating point found the dead state with V1 and V2 near 3.25 V. With them, all four starts give 12.95 dB at tt. CORNERS_S1
    * - S2
      - The drawn core is held only to its 20 MHz bandwidth, so a layout that halves the conveyor bandwidth lifts Q at ff_cold to about 1.36 unseen.
      - major
@@ -104,5 +104,5 @@ them come from the schematic (no block is drawn yet).
    * - S3
      - A VCMO midpoint between VTOP and VBOT widens the window with supply, so IX breaks the power row or the THD row.
      - major
-     - RESULT_S3_FIX
-     - RESULT_S3
+     - The half-window is 3/16 of VDD - VTOP, from a ratio of equal rhigh units that an amplifier hangs from VTOP, and the IX replica sees the same voltage across its channel. VBOT stays a headroom check (own row window_bottom).
+     - Fixed. At tt the half-window is 0.318 V, IX is 32 uA per pin and the filter draws 6.02 mW against 7.2 mW. CORNERS_S3

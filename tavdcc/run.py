@@ -28,6 +28,8 @@ FAILED = ("Transient op started", "simulation(s) aborted", "Error", "error:", "D
 SETTLED_VOLTS = 2e-3
 SETTLE_NODES = ("cm", "x1.x1.v1", "x1.x1.v2", "x1.x1.vg1", "x1.x1.vg2")
 SETTLE_CHECK_S = 10e-6
+# Bench nodes on the filter's pins, named so in every deck, with the instance's number where a deck has several
+PINS = ("iref", "cm")
 # Deck name and the module that measures its files
 MEASURES = {"tuning": "tuning", "thd": "thd", "dynamic_range": "dr", "function": "function"}
 # Decks run before a bench's own, from the settled state; the bench's own deck then
@@ -80,7 +82,12 @@ def simulate(path, folder):
 
 
 def nodesets(path, instances=("x1",)):
-    """The final voltage of every node inside the filter instance X1, as .nodeset lines for each instance."""
+    """The final voltage of every node inside the filter instance X1, and of its reference and VCMO
+    pins, as .nodeset lines for each instance.
+
+    The bench's reference node needs one too: Newton's method from zero there, with 50 uA forced
+    into a diode that is still off, ends in NaN at ff_cold.
+    """
     with open(path) as handle:
         names = handle.readline().split()
     if not names or names[0] != "time":
@@ -98,8 +105,14 @@ def nodesets(path, instances=("x1",)):
         column = data[late:, names.index(node)]
         if np.ptp(column) > SETTLED_VOLTS:
             raise MeasurementError(f"{node} still moves {np.ptp(column) * 1e3:.1f} mV at the end of {path.name}")
-    lines = [f".nodeset v({instance}{name[2:]})={value:.6g}" for instance in instances
-             for name, value in zip(names, data[-1]) if name.startswith("x1.") and "#" not in name]
+    lines = []
+    for number, instance in enumerate(instances, 1):
+        suffix = "" if len(instances) == 1 else str(number)
+        for name, value in zip(names, data[-1]):
+            if name.startswith("x1.") and "#" not in name:
+                lines.append(f".nodeset v({instance}{name[2:]})={value:.6g}")
+            elif name in PINS:
+                lines.append(f".nodeset v({name}{suffix})={value:.6g}")
     if not lines:
         raise MeasurementError(f"{path} has no node inside X1")
     return lines

@@ -22,7 +22,15 @@ def test_nodesets_of_a_settled_run(tmp_path):
     assert ".nodeset v(x1.x1.v1)=0.2" in lines
     assert ".nodeset v(x1.d4)=0.6" in lines
     # Bench nodes and device-internal nodes are left alone
-    assert not any("v(cm)" in line or "#" in line or "v(inp)" in line for line in lines)
+    assert ".nodeset v(cm)=0.1" in lines
+    assert not any("#" in line or "v(inp)" in line for line in lines)
+
+
+def test_nodesets_name_the_pins_of_each_instance(tmp_path):
+    write_startup(tmp_path / "s.txt")
+    lines = run.nodesets(tmp_path / "s.txt", ("x1", "x2"))
+    assert ".nodeset v(x2.x1.v1)=0.2" in lines
+    assert ".nodeset v(cm1)=0.1" in lines and ".nodeset v(cm2)=0.1" in lines
 
 
 def test_nodesets_refuse_a_run_still_moving(tmp_path):
