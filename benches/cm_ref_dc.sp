@@ -15,7 +15,7 @@ Rg1 g1source g1 1k
 Ib ib 0 10u
 Rb ib 0 10meg
 
-X1 g1 g2 vcmo ixa ixb ib vdd 0 cm_ref
+X1 g1 g2 vcmo vtop ixa ixb ib vdd 0 cm_ref
 
 * CONVEYOR INPUTS
 * Each IX pin lands on a PMOS diode, as in the conveyor
@@ -33,7 +33,7 @@ XMmain middle middle 0 0 sg13_hv_nmos w=18u l=1u ng=2
 
 * LOADED COPY
 * A second cell with 100 kohm from VCMO to ground
-X2 g1 g2 vcmo2 ixa2 ixb2 ib2 vload 0 cm_ref
+X2 g1 g2 vcmo2 vtop2 ixa2 ixb2 ib2 vload 0 cm_ref
 Ib2 ib2 0 10u
 Rb2 ib2 0 10meg
 Rvcmo vcmo2 0 100k
@@ -41,10 +41,10 @@ XMla2 ixa2 ixa2 vload vload sg13_hv_pmos w=5u l=1u ng=1
 XMlb2 ixb2 ixb2 vload vload sg13_hv_pmos w=5u l=1u ng=1
 
 .control
-save v(vdd) v(vcmo) v(vcmo2) v(x1.top) i(vsa) i(vsb) i(vdd) @n.x1.xmix.nsg13_hv_nmos[ids] @n.xmmain.nsg13_hv_nmos[vdss] @n.xmcascode.nsg13_hv_nmos[vdss]
+save v(vdd) v(vcmo) v(vcmo2) v(vtop) i(vsa) i(vsb) i(vdd) @n.x1.xmix.nsg13_hv_nmos[ids] @n.xmmain.nsg13_hv_nmos[vdss] @n.xmcascode.nsg13_hv_nmos[vdss]
 op
 let supply = v(vdd)
-let vtop = v(x1.top)
+let vtop = v(vtop)
 let vcmo = v(vcmo)
 let window = vtop - vcmo
 let vbot = @n.xmmain.nsg13_hv_nmos[vdss] + @n.xmcascode.nsg13_hv_nmos[vdss] + 0.1

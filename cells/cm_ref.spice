@@ -1,4 +1,4 @@
-.subckt cm_ref VG1 VG2 VCMO IX_A IX_B IB VDD VSS
+.subckt cm_ref VG1 VG2 VCMO VTOP IX_A IX_B IB VDD VSS
 
 * BIAS INPUT
 XMpin IB IB VDD VDD sg13_hv_pmos w=10u l=4u ng=5 $ five 2 uA units
@@ -11,16 +11,16 @@ XMncb cascode cascode VSS VSS sg13_hv_nmos w=1u l=12u ng=1 $ sets sense vds near
 
 * WINDOW TOP
 * Two pair-sized followers at the replica current keep about 0.1 V of overdrive
-XMtop1 VDD VG2 top VSS sg13_hv_nmos w=17.5u l=4u ng=2 $ pair size
-XMtop2 VDD VG2 top VSS sg13_hv_nmos w=17.5u l=4u ng=2 $ pair size
+XMtop1 VDD VG2 VTOP VSS sg13_hv_nmos w=17.5u l=4u ng=2 $ pair size
+XMtop2 VDD VG2 VTOP VSS sg13_hv_nmos w=17.5u l=4u ng=2 $ pair size
 
 * PEAK CURRENT REPLICA
 * One eighth of a pair device, gate at VG1, half-window across its channel
-XMix top VG1 sense VSS sg13_hv_nmos w=2.1875u l=4u ng=1 $ pair width / 8
+XMix VTOP VG1 sense VSS sg13_hv_nmos w=2.1875u l=4u ng=1 $ pair width / 8
 
 * HALF-WINDOW DIVIDER
-* Equal rhigh units, 3 of 19 below the tap. The amplifier holds tap at top, so
-* the half-window is 3/16 of VDD - top whatever the resistor corner
+* Equal rhigh units, 3 of 19 below the tap. The amplifier holds tap at VTOP, so
+* the half-window is 3/16 of VDD - VTOP whatever the resistor corner
 XRd1 d1 sense VSS rhigh w=0.5u l=60u b=0 $ rhigh unit
 XRd2 d2 d1 VSS rhigh w=0.5u l=60u b=0
 XRd3 tap d2 VSS rhigh w=0.5u l=60u b=0
@@ -42,9 +42,9 @@ XRu15 u15 u14 VSS rhigh w=0.5u l=60u b=0
 XRu16 VDD u15 VSS rhigh w=0.5u l=60u b=0
 
 * SENSE AMPLIFIER
-* PMOS pair, since tap and top sit at 1.26 V at ss_cold
+* PMOS pair, since tap and VTOP sit at 1.26 V at ss_cold
 XMa1 mirror tap tail tail sg13_hv_pmos w=8u l=2u ng=2 $ matched pair
-XMa2 gate top tail tail sg13_hv_pmos w=8u l=2u ng=2 $ matched pair
+XMa2 gate VTOP tail tail sg13_hv_pmos w=8u l=2u ng=2 $ matched pair
 XMa3 mirror mirror VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XMa4 gate mirror VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XCc gate VSS cap_cmim w=26u l=26u $ 1 pF dominant pole

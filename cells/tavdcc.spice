@@ -3,7 +3,7 @@
 
 * BIAS
 Xbias IREF IB_A IB_B IB_DAC1 IB_DAC2 IB_CM VDD VSS bias_tree
-Xcm VG1 VG2 VCMO IX_A IX_B IB_CM VDD VSS cm_ref
+Xcm VG1 VG2 VCMO VTOP IX_A IX_B IB_CM VDD VSS cm_ref
 
 * TUNING
 Xdac D4 D3 D2 D1 D0 VG1 VG2 IB_DAC1 IB_DAC2 VDD VSS tune_dac
@@ -26,11 +26,16 @@ XC2c V2 INN cap_cmim w=48.15u l=48.15u
 XC2d V2 INN cap_cmim w=48.15u l=48.15u
 
 * START-UP CLAMPS
-* With V1 and V2 near VDD both conveyors are cut off and the loop holds that
-* state. Each clamp turns on only above VCMO + |VTP|, about 0.35 V beyond the
-* window, so it sinks well under a nanoampere in normal operation.
+* With V1 and V2 near either rail both conveyors are cut off or floored and
+* the loop holds that state. The high-side pair turns on only above
+* VCMO + |VTP|, about 0.35 V beyond the window, and leaks 0.2 pA in it.
+* The low-side pair turns on below VTOP - VTN, about 0.6 V under VCMO, and
+* lifts both nodes above the 0.58 V where the X stages floor at ff_cold,
+* against the sink of the conveyor that is still working.
 XMclamp1 VSS VCMO V1 V1 sg13_hv_pmos w=20u l=1u ng=2 $ own well, sinks more than a conveyor can push
 XMclamp2 VSS VCMO V2 V2 sg13_hv_pmos w=20u l=1u ng=2 $ equal to XMclamp1
+XMclamp3 VDD VTOP V1 VSS sg13_hv_nmos w=40u l=1u ng=4 $ 0.45 mA at 0.6 V, ff_cold; 18 nA at the window bottom, tt
+XMclamp4 VDD VTOP V2 VSS sg13_hv_nmos w=40u l=1u ng=4 $ equal to XMclamp3
 
 * WIRE LOADS
 XW1 V1 VSS cparasitic c=60f

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a design failure we met in the first cut, with its cause and the fix. Figures come from the
+Each note is a design failure met in the first cut, with its cause and the fix. Figures come from the
 schematic at tt unless a note says otherwise, from the bench it names.
 
 Reference and window
@@ -9,13 +9,13 @@ Reference and window
 
 - **VCMO at the window midpoint.** With VCMO halfway between VTOP and VBOT, the window widened with the
   supply, because VTOP follows VG2 and VBOT does not. The IX replica then ran at about 230 uA at tt
-  against a budget of 155 uA. We now hold the half-window at 3/16 of VDD - VTOP with a ratio of equal
-  rhigh units that an amplifier hangs from VTOP, and put the same voltage across the IX replica. The
+  against a budget of 155 uA. The half-window is now held at 3/16 of VDD - VTOP with a ratio of equal
+  rhigh units that an amplifier hangs from VTOP, and the same voltage lies across the IX replica. The
   cm_ref_dc bench gives VTOP, VBOT and VCMO of 1.560, 0.741 and 1.242 V at tt.
 - **Half-window from a resistor drop.** A fixed current into one rppd gave a half-window that followed
   the resistor corner by about 11%. The ratio of equal units above removes it.
 - **VCMO follows the IX load.** VCMO moves 39 to 52 mV into 100 kohm. Nothing in the filter loads it
-  with DC current, so we left the follower at 8 uA.
+  with DC current, so the follower stays at 8 uA.
 
 Tuning path
 -----------
@@ -38,9 +38,19 @@ Whole filter
 ------------
 
 - **Dead state.** The first operating point of the whole filter had V1 and V2 near 3.25 V with both
-  conveyors cut off, and the loop held it. We added a PMOS clamp from each of V1 and V2 to VSS, gated by
+  conveyors cut off, and the loop held it. Fix: a PMOS clamp from each of V1 and V2 to VSS, gated by
   VCMO, which turns on only about |VTP| above VCMO. A 1 um by 4 um clamp lost to conveyor B's Z output
   (49 uA). 20 um by 1 um, two fingers, wins and leaks 0.2 pA in normal operation.
+- **Dead state from VSS at ff_cold.** With V1 and V2 let go from VSS, the X stages of both conveyors
+  floor near 0.57 V, each sinks its largest current, and the Z outputs again carry nearly zero minus
+  zero. At tt, ss_cold and ss_hot the loop left this state by itself; at ff_cold it stayed there with V1
+  near 0.3 V, and the function bench passed the high tone as well as f0 (rejection 2.5 dB). Fix: an
+  NMOS clamp from VDD into each of V1 and V2, gated by the window top VTOP, which cm_ref now brings out
+  as a pin. It turns on only below VTOP - VTN, about 0.6 V under VCMO. A 10 um by 1 um clamp lifted V1
+  to 0.65 V but V2 only to 0.44 V, since conveyor B, working again, sank more than the clamp gave, and
+  the filter stayed dead. 40 um by 1 um, four fingers, lifts both past the floor and the filter
+  recovers within 1 us (a forced-start run at ff_cold outside the benches); it passes 18 nA at the
+  window bottom at tt.
 - **Q below target.** With C1 = 15.4 pF and C2 = 12.6 pF the tuning bench measured Q = 0.89 at tt,
   marginal for the function row. C1 = C2 = 13.9 pF (design Q 1.0) gives 0.985.
 - **Operating point by Newton.** Newton's method from zero fails on the whole filter at several corners,

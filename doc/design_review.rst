@@ -39,7 +39,7 @@ them come from the schematic (no block is drawn yet).
    * - R5
      - A state with both X stages cut off gives zero output and no restoring force, and VG1 lagged VG2 at power-up.
      - major
-     - VG2 is driven by a buffer matched to VG1's. The function bench starts from a supply ramp at every corner.
+     - VG2 is driven by a buffer matched to VG1's. Start-up clamps pull V1 and V2 back from either rail (S1). The function bench starts from a supply ramp at every corner.
      - function_corners. A run from forced node voltages at ff_cold. The function bench now starts four filters at every corner: a supply ramp, a reference arriving 5 us after the supply ramp ends, and V1 and V2 let go from VDD and from VSS with the supply up. At tt all four give 12.95 dB. CORNERS_R5
    * - R6
      - Gate coupling of pair A's channel charge into VG1 and VG2 gives HD2 of -52 to -46 dB.
@@ -94,7 +94,7 @@ them come from the schematic (no block is drawn yet).
    * - S1
      - With V1 and V2 near VDD (late IREF, or the end of an overload) both X stages are cut off and the loop can stay dead.
      - major
-     - A PMOS clamp from each of V1 and V2 to VSS with its gate at VCMO, which conducts only about |VTP| above VCMO, so it pulls a node back into the window and leaks 0.2 pA in normal operation. The function figure is the worst of four starts, two of them with V1 and V2 let go from a rail and one with a late reference.
+     - A PMOS clamp from each of V1 and V2 to VSS with its gate at VCMO, which conducts only about |VTP| above VCMO, so it pulls a node back into the window and leaks 0.2 pA in normal operation. The mirror case, V1 and V2 near VSS, floors both X stages and held the filter dead at ff_cold, so an NMOS clamp from VDD into each node, gated by the window top VTOP, conducts only about VTN below VTOP. The function figure is the worst of four starts, two of them with V1 and V2 let go from a rail and one with a late reference.
      - Fixed. Without the clamps the first whole-filter operating point found the dead state with V1 and V2 near 3.25 V. With them, all four starts give 12.95 dB at tt. CORNERS_S1
    * - S2
      - The drawn core is held only to its 20 MHz bandwidth, so a layout that halves the conveyor bandwidth lifts Q at ff_cold to about 1.36 unseen.

@@ -9,6 +9,7 @@ G is set by the gate difference VG1 - VG2. Conveyor A integrates the input again
 and conveyor B closes the loop and gives the output current. A 5-bit rhigh string DAC with two matched
 Miller buffers drives VG1 and VG2, cm_ref sets the input common mode (VCMO) and the conveyors' X bias
 (IX) from the pair's own window, and a mirror tree from a 50 uA reference biases every block.
+Start-up clamps, gated by VCMO and by the window top VTOP, pull V1 and V2 back from either rail.
 
 ```
             +------------------- cm_ref -------------------+
