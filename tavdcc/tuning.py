@@ -1,18 +1,30 @@
 import numpy as np
 
 from .figures import report
-from .spectrum import bandpass, read_wrdata
+from .spectrum import MeasurementError, bandpass, read_wrdata
+
+# The band search ends at 10 MHz, over twice the highest f0 at any corner (4.15 MHz, ss_cold, code 31).
+# Above it the conveyors' finite bandwidth lets the input through each pair device, and at code 0 that
+# feedthrough reaches the level of the band peak near 50 MHz; it is printed, not taken for the peak.
+BAND_TOP_HZ = 10e6
 
 
 def measure(folder):
     results = {}
+    feedthrough = []
     for code, name in ((0, "min"), (16, "mid"), (31, "max")):
         frequency, (current,) = read_wrdata(folder / f"tuning_{code}.txt", 1, complex_values=True)
-        f0, q, peak = bandpass(frequency, np.abs(current))
+        magnitude = np.abs(current)
+        band = frequency <= BAND_TOP_HZ
+        if np.count_nonzero(~band) == 0:
+            raise MeasurementError(f"the sweep of code {code} ends below {BAND_TOP_HZ / 1e6:g} MHz")
+        f0, q, peak = bandpass(frequency[band], magnitude[band])
         results[f"f0_{name}_mhz"] = f0 / 1e6
+        feedthrough.append(20 * np.log10(magnitude[~band].max() / peak))
         if code == 16:
             results["q_mid"] = q
             results["peak_gm_mid_us"] = peak * 1e6
+    results["feedthrough_db"] = max(feedthrough)
     return results
 
 

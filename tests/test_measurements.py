@@ -78,6 +78,40 @@ def test_tuning_reads_three_codes_in_order(tmp_path):
     assert figures["q_mid"] == pytest.approx(0.95, rel=1e-2)
 
 
+
+@pytest.mark.parametrize("loud, quiet", [(0, 31), (31, 0)])
+def test_tuning_takes_the_band_peak_under_feedthrough(tmp_path, loud, quiet):
+    frequency = np.logspace(np.log10(5e4), np.log10(5e7), 601)
+    centres = {0: 0.22e6, 16: 1.2e6, 31: 2.1e6}
+    peaks = {0: 20e-6, 16: 120e-6, 31: 210e-6}
+    # A term rising as f squared: 1.2 times the band peak at 50 MHz for one code, 0.5 times for another
+    rise = {loud: 1.2, quiet: 0.5, 16: 0.1}
+    for code in (0, 16, 31):
+        hf = rise[code] * peaks[code] * (frequency / 5e7) ** 2
+        write_ac(tmp_path / f"tuning_{code}.txt", frequency, biquad(frequency, centres[code], 1, peaks[code]) + hf)
+    figures = tuning.measure(tmp_path)
+    assert figures["f0_min_mhz"] == pytest.approx(0.22, rel=5e-3)
+    assert figures["f0_max_mhz"] == pytest.approx(2.1, rel=5e-3)
+    assert figures["q_mid"] == pytest.approx(1, rel=2e-2)
+    assert figures["feedthrough_db"] == pytest.approx(20 * np.log10(1.2), abs=0.1)
+
+
+def test_tuning_refuses_a_band_peak_above_the_search(tmp_path):
+    frequency = np.logspace(np.log10(5e4), np.log10(5e7), 601)
+    for code, f0 in ((0, 0.5e6), (16, 12e6), (31, 3.2e6)):
+        write_ac(tmp_path / f"tuning_{code}.txt", frequency, biquad(frequency, f0, 1, 1e-4))
+    with pytest.raises(MeasurementError):
+        tuning.measure(tmp_path)
+
+
+def test_tuning_refuses_a_sweep_that_stops_in_the_band(tmp_path):
+    frequency = np.logspace(np.log10(5e4), np.log10(8e6), 400)
+    for code, f0 in ((0, 0.5e6), (16, 1.9e6), (31, 3.2e6)):
+        write_ac(tmp_path / f"tuning_{code}.txt", frequency, biquad(frequency, f0, 1, 1e-4))
+    with pytest.raises(MeasurementError):
+        tuning.measure(tmp_path)
+
+
 # NOISE
 def test_rms_band_of_white_noise():
     frequency = np.logspace(4, 8, 81)
