@@ -51,13 +51,14 @@ Whole filter
   the filter stayed dead. 40 um by 1 um, four fingers, lifts both past the floor and the filter
   recovers within 1 us (a forced-start run at ff_cold outside the benches); it passes 18 nA at the
   window bottom at tt.
-- **Feedthrough above the band at code 0.** At ss_hot, code 0, the response rises again above 10 MHz
+- **Feedthrough above the band at code 0.** At ss_hot, code 0, the response rises again from 10 MHz
   and reaches 20.3 uA/V at 50 MHz against a band peak of 20.25 uA/V at 0.222 MHz (tuning bench, run of
   the low-side clamps, which add 0.5% there). At code 0 each pair device conducts about ten times G, and
   the conveyors' finite bandwidth lets their difference through. The tuning measurement took that edge
-  for the peak and failed. It now seeks the band peak below 10 MHz, over twice the highest f0 at any
-  corner, and prints the worst ratio of the response above 10 MHz to the band peak as
-  ``feedthrough_db``. No row bounds it; a design fix waits for the conveyor bandwidth work.
+  for the peak and failed. It now seeks the band peak below 20 MHz and prints the worst ratio of the
+  response above 20 MHz to the band peak as ``feedthrough_db``. A first search to 10 MHz cut off the
+  upper edge of code 31 at ff_cold, where f0 is 7.06 MHz. No row bounds the feedthrough; a design fix
+  waits for the conveyor bandwidth work.
 - **Q below target.** With C1 = 15.4 pF and C2 = 12.6 pF the tuning bench measured Q = 0.89 at tt,
   marginal for the function row. C1 = C2 = 13.9 pF (design Q 1.0) gives 0.985.
 - **Operating point by Newton.** Newton's method from zero fails on the whole filter at several corners,

@@ -29,7 +29,7 @@ them come from the schematic (no block is drawn yet).
    * - R3
      - The output noise budget did not close bottom-up (28 to 48 nA, DR 53 to 56 dB).
      - blocker
-     - Bottom-up noise table, follower tails of 40 uA, degenerated PMOS copies, C1 and C2 raised to 15.4 and 12.6 pF.
+     - Bottom-up noise table, follower tails of 40 uA, degenerated PMOS copies, C1 and C2 raised to 15.4 and 12.6 pF in the plan, 13.9 pF each in the first cut for Q.
      - dynamic_range bench prints the noise of each group. At tt the output noise is 62 nA: copies of B 43, conveyor A 31, followers of B 28, pair B 13, pair A 6 and references 6 nA. The dynamic_range rows are pending.
    * - R4
      - The conveyor bench held Z at 0 V, which leaves the NMOS copy at zero VDS and reads a gain of 0.5.
