@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note is a design failure met in the first cut, with its cause and the fix. Figures come from the
-schematic at tt unless a note says otherwise, from the bench it names.
+schematic at tt unless a note says otherwise, from the bench it names. Figures of the present design come
+from the run of ``.ci/run`` on commit 0d295b1 on 2026-12-25; figures of an attempt that failed come from the
+run of that attempt.
 
 Reference and window
 --------------------
@@ -85,7 +87,7 @@ Linearity and noise
 -------------------
 
 - **THD.** The thd bench gives -35.5 dB at tt (the specification's limit is -46 dB), with HD2 at
-  -35.8 dBc and HD3 at -55.0 dBc. The mismatch run spreads it from -27.8 to -44.2 dB over 20 samples at
+  -35.8 dBc and HD3 at -55.0 dBc. The mismatch run spreads it from -27.7 to -44.6 dB over 20 samples at
   tt, and in one sample the least sense current falls to 0.05 nA, so the X stage nearly cuts off. Each pair device carries a branch current of up to 280 uA for a 46 uA output, because
   both devices sit at about 0.4 V overdrive, so any even-order error in the X followers or in the copy
   paths (the PMOS copies in triode above) is a large share of the output. The next attempt lowers the
@@ -94,7 +96,7 @@ Linearity and noise
   a budget of 25 nA at ss_hot. By group: copies of conveyor B 43 nA, conveyor A 31 nA, followers of
   conveyor B 28 nA, pair B 13 nA, pair A 6 nA, references 6 nA. Conveyor A's devices reach OUT far
   less shaped than the budget assumed. With 1% THD near 30 uA peak this gives 50.6 dB against 58 dB
-  at tt, and 48.2 dB at ss_cold, where 1% THD comes at 24 uA.
+  at tt, and 48.1 dB at ss_cold, where 1% THD comes at 23 uA.
 - **Large-signal collapse.** At 0.4 V peak differential the output at f0 falls from 46 to 32 uA with
   -11.5 dB of THD, and at 0.6 V to 10 uA. The dynamic_range measure first sorted its steps by output
   amplitude and so took the collapsed step for a small one. It now takes the steps in input order.

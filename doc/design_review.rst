@@ -5,7 +5,8 @@ The plan was reviewed before design by readers who had no part in it. They worke
 with the kit's model parameters and ran no simulation. A second reading of the changed plan added R11 to R15,
 and a later reading added S1 to S3. Each finding below keeps its failing case, the change made, and the test
 or run that covers it, with its result where it has been run. Results name the bench and the corner; all of
-them come from the schematic (no block is drawn yet).
+them come from the schematic (no block is drawn yet), from the run of ``.ci/run`` on commit 0d295b1 on
+2026-12-25 unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +21,7 @@ them come from the schematic (no block is drawn yet).
      - Class-A X stage clips at ff_cold, mid code: the VG1 device carried 206 uA peak against a fixed 150 uA bias.
      - blocker
      - The channel window hangs from VG2 through a replica, and IX comes from a pair-sized replica, so IX scales with K.
-     - thd bench prints ``sense_min_ua`` (least sense-device current over a period, above zero) at every corner. At tt the least sense current is 8.9 uA (own row sense_current). CORNERS_R1
+     - thd bench prints ``sense_min_ua`` (least sense-device current over a period, above zero) at every corner. At tt the least sense current is 8.9 uA (own row sense_current). At ss_cold, ss_hot and ff_cold it is 4.0, 1.9 and 22.4 uA. In one of the 20 mismatch samples at tt it falls to 0.05 nA, so the X stage nearly cuts off (design notes, THD).
    * - R2
      - Mobility reduction leaves HD2 in pair A, about -33 dB at OUT with a 1.2 V mean overdrive.
      - blocker
@@ -40,7 +41,7 @@ them come from the schematic (no block is drawn yet).
      - A state with both X stages cut off gives zero output and no restoring force, and VG1 lagged VG2 at power-up.
      - major
      - VG2 is driven by a buffer matched to VG1's. Start-up clamps pull V1 and V2 back from either rail (S1). The function bench starts from a supply ramp at every corner.
-     - function_corners. A run from forced node voltages at ff_cold. The function bench now starts four filters at every corner: a supply ramp, a reference arriving 5 us after the supply ramp ends, and V1 and V2 let go from VDD and from VSS with the supply up. At tt all four give 12.95 dB. CORNERS_R5
+     - function_corners. A run from forced node voltages at ff_cold. The function bench now starts four filters at every corner: a supply ramp, a reference arriving 5 us after the supply ramp ends, and V1 and V2 let go from VDD and from VSS with the supply up. At tt all four give 12.97 dB, at ss_cold and ss_hot 12.99 dB, at ff_cold 12.84 dB, so function_corners is met at every corner. Before the low-side clamps the start from VSS gave 2.5 dB at ff_cold (S1).
    * - R6
      - Gate coupling of pair A's channel charge into VG1 and VG2 gives HD2 of -52 to -46 dB.
      - major
@@ -50,22 +51,22 @@ them come from the schematic (no block is drawn yet).
      - A 50 ohm source gives -49 dB of HD2 and moves f0 by -5 to -9%.
      - major
      - At most 25 ohm per pin, and every bench uses 25 ohm. X impedance at most 10 ohm at f0.
-     - thd at ss_cold and ff_cold, tuning at every corner. CORNERS_R7
+     - thd at ss_cold and ff_cold, tuning at every corner. THD is -31.7 dB at ss_cold and -31.4 dB at ff_cold, pending with the thd row. Tuning and q_mid are met at every corner. The X impedance is 11.3, 10.0 and 15.6 ohm at tt, ss_cold and ss_hot against the 10 ohm budget, pending.
    * - R8
      - The tuning span was 3.3, not 2.5, so f0 at code 0 reached 0.80 MHz at ff_cold.
      - major
      - DAC ratio of 9.5 (code 0 at 0.0158 VDD), pair W/L chosen to balance the two ends.
-     - tuning at ff_cold and ss_hot. At tt f0 runs from 0.376 MHz (code 0) to 3.66 MHz (code 31). CORNERS_R8
+     - tuning at ff_cold and ss_hot. At tt f0 runs from 0.376 MHz (code 0) to 3.66 MHz (code 31). At ff_cold it runs from 0.688 to 7.10 MHz and at ss_hot from 0.222 to 2.14 MHz, against 0.8 and 1.8 MHz.
    * - R9
      - The X impedance lags each device's current, so Q reached 1.26 to 1.34 at ff_cold.
      - major
      - Conveyor bandwidth 50 MHz at ss, follower 100 MHz, X impedance 10 ohm, design Q 0.90.
-     - q_mid at every corner, conveyor bench with the pair on. Q is 0.985 at tt. CORNERS_R9
+     - q_mid at every corner, conveyor bench with the pair on. Q is 0.985 at tt. Q is 0.991 at ss_cold, 0.983 at ss_hot and 0.994 at ff_cold, and the conveyor bandwidth is 150 to 183 MHz.
    * - R10
      - function_typical needs Q of at least 0.91 at tt. A pair device wider than 10 um leaves the model's range.
      - minor
      - Design Q rises to about 1.0 with the conveyor phase. Pair devices use two fingers.
-     - function at tt. function_typical is 12.95 dB at tt against 12 dB.
+     - function at tt. function_typical is 12.97 dB at tt against 12 dB.
    * - R11
      - No headroom for the X and Z stacks at the lowest V2 at ss_cold (the ZB leg cut at 0.24 V of input).
      - blocker
@@ -75,7 +76,7 @@ them come from the schematic (no block is drawn yet).
      - A resistor drop for the half-window followed the resistor corner, so V2 passed VTOP at ff_cold.
      - major
      - VCMO from VTOP and VBOT through a ratio of equal resistors.
-     - cm_ref_dc bench prints VTOP, VBOT and VCMO at every corner. At tt VTOP, VBOT and VCMO are 1.560, 0.741 and 1.242 V. CORNERS_R12
+     - cm_ref_dc bench prints VTOP, VBOT and VCMO at every corner. At tt VTOP, VBOT and VCMO are 1.560, 0.741 and 1.242 V. At ss_cold they are 1.268, 0.721 and 0.952 V, at ss_hot 1.372, 0.710 and 1.074 V, and at ff_cold 1.752, 0.788 and 1.415 V. VCMO - 0.33 V lies 0.099 V below VBOT at ss_cold (own row window_bottom, pending).
    * - R13
      - The body effect between VTOP and VCMO makes r about 3, not 2.5, so the noise rose to 25 nA.
      - major
@@ -95,7 +96,7 @@ them come from the schematic (no block is drawn yet).
      - With V1 and V2 near VDD (late IREF, or the end of an overload) both X stages are cut off and the loop can stay dead.
      - major
      - A PMOS clamp from each of V1 and V2 to VSS with its gate at VCMO, which conducts only about |VTP| above VCMO, so it pulls a node back into the window and leaks 0.2 pA in normal operation. The mirror case, V1 and V2 near VSS, floors both X stages and held the filter dead at ff_cold, so an NMOS clamp from VDD into each node, gated by the window top VTOP, conducts only about VTN below VTOP. The function figure is the worst of four starts, two of them with V1 and V2 let go from a rail and one with a late reference.
-     - Fixed. Without the clamps the first whole-filter operating point found the dead state with V1 and V2 near 3.25 V. With them, all four starts give 12.95 dB at tt. CORNERS_S1
+     - Fixed. Without the clamps the first whole-filter operating point found the dead state with V1 and V2 near 3.25 V. With the high-side clamps alone the start from VSS gave 2.5 dB at ff_cold. With both pairs all four starts give 12.97 dB at tt, 12.99 dB at ss_cold and ss_hot, and 12.84 dB at ff_cold.
    * - S2
      - The drawn core is held only to its 20 MHz bandwidth, so a layout that halves the conveyor bandwidth lifts Q at ff_cold to about 1.36 unseen.
      - major
@@ -105,4 +106,4 @@ them come from the schematic (no block is drawn yet).
      - A VCMO midpoint between VTOP and VBOT widens the window with supply, so IX breaks the power row or the THD row.
      - major
      - The half-window is 3/16 of VDD - VTOP, from a ratio of equal rhigh units that an amplifier hangs from VTOP, and the IX replica sees the same voltage across its channel. VBOT stays a headroom check (own row window_bottom).
-     - Fixed. At tt the half-window is 0.318 V, IX is 32 uA per pin and the filter draws 6.02 mW against 7.2 mW. CORNERS_S3
+     - Fixed. At tt the half-window is 0.318 V, IX is 32 uA per pin and the filter draws 6.02 mW against 7.2 mW. At ss_cold, ss_hot and ff_cold the half-window is 0.316, 0.298 and 0.337 V and IX is 38.5, 20.3 and 53.5 uA per pin. IX over the peak channel current is 1.15 to 1.18 at every corner.

@@ -29,7 +29,38 @@ from the project's gm/ID tables in `tables/`, which `make tables` writes from ng
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no block is drawn or extracted yet), from one run of `.ci/run` in
+a clean clone of commit 0d295b1 on 2026-12-25: `signoff run signoff/tavdcc.toml` (signoff 1.6c), which
+ended SIGNOFF OPEN. `doc/results_table.py` typed the table out of that run's values. The specification's
+rows come first, then the project's own rows from the design review. A missed row is on the pending list
+in `signoff/pending` with its cause; the model row waits for the behavioural model. Rows with one corner
+are bounded at tt only. The thd_mismatch row holds 20 fixed-seed mismatch samples at tt.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tuning_low | at most 0.8 | MHz | 0.37559 | 0.40847 | 0.22197 | 0.68761 | met |
+| tuning_high | at least 1.8 | MHz | 3.6557 | 4.1414 | 2.1372 | 7.0968 | met |
+| tuning_low_typical | at most 0.7 | MHz | 0.37559 |  |  |  | met |
+| tuning_high_typical | at least 2 | MHz | 3.6557 |  |  |  | met |
+| q_mid | 0.85 to 1.2 |  | 0.98484 | 0.99075 | 0.98328 | 0.99352 | met |
+| conveyor_gain | 0.97 to 1.03 |  | 0.99997 | 0.99901 | 0.99923 | 1 | met |
+| conveyor_bandwidth | at least 20 | MHz | 170.81 | 149.76 | 183.13 | 152.38 | met |
+| conveyor_stability | at most 2 | dB | 1.2311 | 0.97536 | 1.5753 | 0.83488 | met |
+| buffer_stability | at least 45 | deg | 79.367 | 85.593 | 80.805 | 77.34 | met |
+| thd | at most -46 | dB | -35.5 | -31.671 | -36.371 | -31.394 | missed, pending |
+| thd_mismatch | at most -40 | dB | -44.61 to -27.68 (20 samples) |  |  |  | missed, pending |
+| hd3 | at most -60 | dBc | -55 |  |  |  | stretch, missed |
+| dynamic_range | at least 58 | dB | 50.599 | 48.112 | 49.681 | 49.173 | missed, pending |
+| dynamic_range_stretch | at least 64 | dB | 50.599 | 48.112 | 49.681 | 49.173 | stretch, missed |
+| power | at most 7.2 | mW | 6.0187 |  |  |  | met |
+| function_typical | at least 12 | dB | 12.971 |  |  |  | met |
+| function_corners | at least 10 | dB | 12.971 | 12.989 | 12.988 | 12.84 | met |
+| model_agreement | at most 3 | % |  |  |  |  | not measured, pending |
+| sense_current | at least 0 | uA | 8.8451 | 4.0198 | 1.8804 | 22.429 | met |
+| stack_headroom | at least 0 | V | -0.039054 | -0.025551 | -0.063512 | -0.011584 | missed, pending |
+| z_leg_margin | at least 0 | V | 0.090846 | 0.13518 | 0.095053 | 0.087866 | met |
+| x_impedance | at most 10 | ohm | 11.324 | 10.027 | 15.582 | 8.6566 | missed, pending |
+| window_bottom | at least 0 | V | 0.17082 | -0.098697 | 0.033991 | 0.29696 | missed, pending |
 
 ## Pins
 
