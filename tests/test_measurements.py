@@ -96,17 +96,10 @@ def test_tuning_takes_the_band_peak_under_feedthrough(tmp_path, loud, quiet):
     assert figures["feedthrough_db"] == pytest.approx(20 * np.log10(1.2), abs=0.1)
 
 
-def test_tuning_refuses_a_band_peak_above_the_search(tmp_path):
-    frequency = np.logspace(np.log10(5e4), np.log10(5e7), 601)
-    for code, f0 in ((0, 0.5e6), (16, 25e6), (31, 3.2e6)):
-        write_ac(tmp_path / f"tuning_{code}.txt", frequency, biquad(frequency, f0, 1, 1e-4))
-    with pytest.raises(MeasurementError):
-        tuning.measure(tmp_path)
-
-
-def test_tuning_refuses_a_sweep_that_stops_in_the_band(tmp_path):
-    frequency = np.logspace(np.log10(5e4), np.log10(15e6), 400)
-    for code, f0 in ((0, 0.5e6), (16, 1.9e6), (31, 3.2e6)):
+@pytest.mark.parametrize("stop, mid", [(5e7, 25e6), (15e6, 1.9e6)], ids=["peak above the search", "sweep stops in the band"])
+def test_tuning_refuses_a_peak_it_cannot_bound(tmp_path, stop, mid):
+    frequency = np.logspace(np.log10(5e4), np.log10(stop), 601)
+    for code, f0 in ((0, 0.5e6), (16, mid), (31, 3.2e6)):
         write_ac(tmp_path / f"tuning_{code}.txt", frequency, biquad(frequency, f0, 1, 1e-4))
     with pytest.raises(MeasurementError):
         tuning.measure(tmp_path)
