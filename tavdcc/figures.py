@@ -13,5 +13,10 @@ def report(compute):
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
+    print_figures(figures)
+
+
+def print_figures(figures):
+    """Each figure as 'name = value', the form the sign-off reads."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .figures import print_figures
 from .spectrum import MeasurementError, read_value
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -136,18 +137,20 @@ def run(bench, folder, header, netlist, pdk_root):
     simulate(deck("startup", includes, folder), folder)
     settled = folder / "nodeset.inc"
     settled.write_text("\n".join(nodesets(folder / "startup.txt")) + "\n")
+    # The deck before writes the bench's frequency as BENCH_fin.txt, and the bench's decks read it as fin
+    fin = folder / f"{bench}_fin.inc"
     if bench in BEFORE:
         simulate(deck(BEFORE[bench], includes + [settled], folder), folder)
-        frequency = read_value(folder / "function_fin.txt")
-        (folder / "function_fin.inc").write_text(f".param fin = {frequency:.12g}\n")
-        text = simulate(deck(bench, includes + [folder / "function_fin.inc"], folder), folder)
+        frequency = read_value(folder / f"{bench}_fin.txt")
+        fin.write_text(f".param fin = {frequency:.12g}\n")
+        text = simulate(deck(bench, includes + [fin], folder), folder)
     else:
         text = simulate(deck(bench, includes + [settled], folder), folder)
     if bench in AFTER:
         name, instances = AFTER[bench]
         each = folder / "nodeset_each.inc"
         each.write_text("\n".join(nodesets(folder / "startup.txt", instances)) + "\n")
-        text += simulate(deck(name, includes + [folder / "function_fin.inc", each], folder), folder)
+        text += simulate(deck(name, includes + [fin, each], folder), folder)
     results = figures(text)
     module = import_module(f"tavdcc.{MEASURES[bench]}")
     results.update(module.measure(folder))
@@ -168,8 +171,7 @@ def main(argv):
     except (MeasurementError, OSError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(results)
     return 0
 
 
