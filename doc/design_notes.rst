@@ -100,3 +100,11 @@ Linearity and noise
 - **Large-signal collapse.** At 0.4 V peak differential the output at f0 falls from 46 to 32 uA with
   -11.5 dB of THD, and at 0.6 V to 10 uA. The dynamic_range measure first sorted its steps by output
   amplitude and so took the collapsed step for a small one. It now takes the steps in input order.
+- **Fixed steps across the class-A clip.** The dynamic_range bench stepped the input through six fixed
+  amplitudes and interpolated the 1% point between the last step under 1% THD and the first over it.
+  Where the clip falls between 0.25 V and 0.4 V the upper step has already collapsed, and the
+  interpolation ran towards its small output, about 1.2 dB below the output at 1% THD. The bench now
+  halves the bracket three times with one more transient each (benches/dynamic_range_step.sp), and
+  where the output falls across the last bracket it takes the output of the step under 1%. On the first
+  cut at tt the bracket closed at 0.1625 to 0.175 V and the figure moved from 50.60 to 50.65 dB
+  (``signoff sim`` of dynamic_range at tt, schematic), because there the crossing is smooth.

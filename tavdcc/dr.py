@@ -8,6 +8,10 @@ from .spectrum import MeasurementError, harmonics, read_value, read_wrdata, rms_
 PERIODS = 8
 ONE_PERCENT_DB = -40.0
 BAND = (1e5, 1e7)
+# Halvings of the bracket around the 1% point after the fixed steps
+BISECTIONS = 3
+# Bisection amplitudes are rounded to this, so that each names its own file
+AMPLITUDE_GRID = 1e-4
 
 # NOISE GROUPS
 # Device paths below the bench's filter instance X1, in the order they are tried
@@ -28,7 +32,8 @@ def one_percent_amplitude(steps, outputs, thd):
 
     Taken in the order of the input steps, not of the outputs, since an output that
     collapses at a large input must not count as a small one. Interpolated in log
-    output amplitude against dB between the last step below and the first above.
+    output amplitude against dB between the last step below and the first above, where
+    the output still rises between them; otherwise the output of the last step below.
     """
     steps = np.asarray(steps, float)
     outputs = np.asarray(outputs, float)
@@ -37,12 +42,10 @@ def one_percent_amplitude(steps, outputs, thd):
         raise MeasurementError("steps, outputs and THD differ in number or are fewer than two")
     order = np.argsort(steps)
     steps, outputs, thd = steps[order], outputs[order], thd[order]
-    above = np.nonzero(thd >= ONE_PERCENT_DB)[0]
-    if above.size == 0:
-        raise MeasurementError(f"THD stays below 1% up to the step {steps[-1]:.3g}")
-    first = above[0]
-    if first == 0:
-        raise MeasurementError(f"THD is above 1% already at the step {steps[0]:.3g}")
+    first = int(np.searchsorted(steps, bracket(steps, thd)[1]))
+    # A step past the clip gives less output than the one below it, and no curve to follow
+    if outputs[first] <= outputs[first - 1]:
+        return float(outputs[first - 1])
     x = np.log(outputs[first - 1:first + 1])
     y = thd[first - 1:first + 1]
     return float(np.exp(x[0] + (ONE_PERCENT_DB - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
@@ -103,6 +106,67 @@ def group_noise(frequency, total, devices):
     return squares
 
 
+def read_steps(folder):
+    """Peak differential input amplitudes of every run so far, fixed steps and bisections."""
+    try:
+        steps = [float(word) for word in open(folder / "dr_amplitudes.txt").read().split()]
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"dr_amplitudes.txt: {error}") from None
+    if len(steps) < 2:
+        raise MeasurementError("fewer than two amplitude steps")
+    if len(set(steps)) != len(steps):
+        raise MeasurementError("an amplitude step is listed twice")
+    return steps
+
+
+def step_figures(folder, frequency, step):
+    """Output amplitude at f0 and THD in dB of the run at one input step."""
+    time, (current,) = read_wrdata(folder / f"dr_tran_{step:g}.txt", 1)
+    amplitudes = harmonics(time, current, frequency, PERIODS)
+    return amplitudes[1], thd_db(amplitudes)
+
+
+def bracket(steps, distortion):
+    """The last step under 1% THD and the first over it, in the order of the input steps."""
+    order = np.argsort(steps)
+    steps = np.asarray(steps, float)[order]
+    distortion = np.asarray(distortion, float)[order]
+    above = np.nonzero(distortion >= ONE_PERCENT_DB)[0]
+    if above.size == 0:
+        raise MeasurementError(f"THD stays below 1% up to the step {steps[-1]:.3g}")
+    if above[0] == 0:
+        raise MeasurementError(f"THD is above 1% already at the step {steps[0]:.3g}")
+    return float(steps[above[0] - 1]), float(steps[above[0]])
+
+
+def refine(folder, simulate_step, count=BISECTIONS):
+    """Halve the bracket around the 1% point a fixed number of times.
+
+    The fixed steps are coarse where the class-A clip makes THD jump, and interpolating
+    across the jump lands well below the real 1% output. simulate_step(amplitude, frequency)
+    must write the run of that step as dr_tran_step.txt. Each new step is appended to
+    dr_amplitudes.txt.
+    """
+    frequency = read_value(folder / "dr_fin.txt")
+    steps = read_steps(folder)
+    distortion = [step_figures(folder, frequency, step)[1] for step in steps]
+    for _ in range(count):
+        low, high = bracket(steps, distortion)
+        middle = AMPLITUDE_GRID * round((low + high) / 2 / AMPLITUDE_GRID)
+        if middle <= low or middle >= high:
+            break
+        run = folder / "dr_tran_step.txt"
+        run.unlink(missing_ok=True)
+        simulate_step(middle, frequency)
+        if not run.exists():
+            raise MeasurementError(f"the step at {middle:g} V left no run")
+        run.rename(folder / f"dr_tran_{middle:g}.txt")
+        steps.append(middle)
+        distortion.append(step_figures(folder, frequency, middle)[1])
+        (folder / "dr_amplitudes.txt").write_text(" ".join(f"{step:g}" for step in steps) + "\n")
+    return steps
+
+
 def measure(folder):
     frequency = read_value(folder / "dr_fin.txt")
     noise_total = read_value(folder / "dr_noise_total.txt")
@@ -115,18 +179,8 @@ def measure(folder):
     filter_noise = np.sqrt(max(noise ** 2 - squares["load"], 0.0))
     if filter_noise <= 0:
         raise MeasurementError("no noise left once the load is taken out")
-    try:
-        steps = [float(word) for word in open(folder / "dr_amplitudes.txt").read().split()]
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"dr_amplitudes.txt: {error}") from None
-    if len(steps) < 2:
-        raise MeasurementError("fewer than two amplitude steps")
-    outputs, distortion = [], []
-    for step in steps:
-        time, (current,) = read_wrdata(folder / f"dr_tran_{step:g}.txt", 1)
-        amplitudes = harmonics(time, current, frequency, PERIODS)
-        outputs.append(amplitudes[1])
-        distortion.append(thd_db(amplitudes))
+    steps = read_steps(folder)
+    outputs, distortion = zip(*(step_figures(folder, frequency, step) for step in steps))
     peak = one_percent_amplitude(steps, outputs, distortion)
     results = {"noise_na": filter_noise * 1e9, "noise_load_na": np.sqrt(squares["load"]) * 1e9}
     for name, _ in GROUPS:

@@ -38,6 +38,8 @@ MEASURES = {"tuning": "tuning", "thd": "thd", "dynamic_range": "dr", "function":
 BEFORE = {"function": "function_f0"}
 # Decks run after a bench's own, from the settled state of each listed filter instance
 AFTER = {"function": ("function_forced", ("x1", "x2"))}
+# Decks of one more input step each, from the settled state, for measures that refine their own steps
+STEPS = {"dynamic_range": "dynamic_range_step"}
 
 
 def spiceinit(folder, pdk_root):
@@ -153,6 +155,14 @@ def run(bench, folder, header, netlist, pdk_root):
         text += simulate(deck(name, includes + [fin, each], folder), folder)
     results = figures(text)
     module = import_module(f"tavdcc.{MEASURES[bench]}")
+    if bench in STEPS:
+        step = folder / f"{bench}_step.inc"
+
+        def simulate_step(amplitude, frequency):
+            step.write_text(f".param amplitude = {amplitude:.12g}\n.param fin = {frequency:.12g}\n")
+            simulate(deck(STEPS[bench], includes + [settled, step], folder), folder)
+
+        module.refine(folder, simulate_step)
     results.update(module.measure(folder))
     return results
 

@@ -170,6 +170,86 @@ def write_dr(folder, f, noise_density, crossing, steps, load_density=3e-12):
         write_tran(folder / f"dr_tran_{step:g}.txt", time, amplitude * np.sin(2 * np.pi * f * time) + third * np.sin(6 * np.pi * f * time))
 
 
+# BISECTION OF THE 1% POINT
+def smooth(step):
+    """Output and HD3 share of a filter whose THD rises through 1% at 0.3 V, at 100 uA per volt."""
+    amplitude = 100e-6 * step
+    return amplitude, 0.01 * (step / 0.3) ** 2
+
+
+def clipped(step):
+    """THD of -46 dB up to a clip at 0.33 V, then a collapsed output with -20 dB."""
+    if step <= 0.33:
+        return 100e-6 * step, 0.005
+    return 12e-6, 0.1
+
+
+def write_step(folder, name, f, step, curve):
+    time = uneven_time(18 / f, 18 * 500)
+    amplitude, share = curve(step)
+    write_tran(folder / name, time, amplitude * np.sin(2 * np.pi * f * time) + amplitude * share * np.sin(6 * np.pi * f * time))
+
+
+def start_bisection(folder, f, steps, curve):
+    (folder / "dr_fin.txt").write_text(f"{f}\n")
+    (folder / "dr_amplitudes.txt").write_text(" ".join(f"{step:g}" for step in steps) + "\n")
+    for step in steps:
+        write_step(folder, f"dr_tran_{step:g}.txt", f, step, curve)
+    asked = []
+
+    def simulate_step(amplitude, frequency):
+        assert frequency == pytest.approx(f)
+        asked.append(amplitude)
+        write_step(folder, "dr_tran_step.txt", f, amplitude, curve)
+    return simulate_step, asked
+
+
+def one_percent_of(folder, f):
+    steps = dr.read_steps(folder)
+    outputs, distortion = zip(*(dr.step_figures(folder, f, step) for step in steps))
+    return dr.one_percent_amplitude(steps, outputs, distortion)
+
+
+def test_bisection_narrows_a_smooth_crossing(tmp_path):
+    f = 1.9e6
+    simulate_step, asked = start_bisection(tmp_path, f, [0.1, 0.25, 0.4, 0.6], smooth)
+    steps = dr.refine(tmp_path, simulate_step)
+    # 0.25 to 0.4, then 0.325 over, 0.2875 under, 0.3063 over
+    assert asked == pytest.approx([0.325, 0.2875, 0.3062], abs=1e-4)
+    assert steps[-3:] == asked
+    assert one_percent_of(tmp_path, f) == pytest.approx(30e-6, rel=5e-3)
+
+
+def test_bisection_finds_the_clip_under_a_collapsed_step(tmp_path):
+    f = 1.2e6
+    simulate_step, asked = start_bisection(tmp_path, f, [0.1, 0.25, 0.4, 0.6], clipped)
+    dr.refine(tmp_path, simulate_step)
+    assert asked == pytest.approx([0.325, 0.3625, 0.3438], abs=1e-4)
+    # The fixed steps alone stop at the output of 0.25 V, 2.3 dB under the clip
+    coarse = dr.one_percent_amplitude([0.25, 0.4], [25e-6, 12e-6], [-46, -20])
+    assert coarse == pytest.approx(25e-6)
+    assert 32e-6 < one_percent_of(tmp_path, f) < 34e-6
+
+
+def test_bisection_fails_on_a_step_that_left_no_run(tmp_path):
+    simulate_step, asked = start_bisection(tmp_path, 1.9e6, [0.1, 0.25, 0.4], smooth)
+    with pytest.raises(MeasurementError):
+        dr.refine(tmp_path, lambda amplitude, frequency: None)
+
+
+def test_bisection_needs_a_bracket(tmp_path):
+    simulate_step, asked = start_bisection(tmp_path, 1.9e6, [0.05, 0.1, 0.15], smooth)
+    with pytest.raises(MeasurementError):
+        dr.refine(tmp_path, simulate_step)
+    assert asked == []
+
+
+def test_steps_listed_twice_are_refused(tmp_path):
+    start_bisection(tmp_path, 1.9e6, [0.1, 0.25, 0.25], smooth)
+    with pytest.raises(MeasurementError):
+        dr.read_steps(tmp_path)
+
+
 def test_noise_groups_leave_out_the_load(tmp_path):
     write_noise(tmp_path / "n.txt", 7e-12, 5e-12)
     frequency, total, devices = dr.read_noise(tmp_path / "n.txt")
