@@ -42,13 +42,11 @@ Iin2 x2 0 dc 0 ac 0.5
 XDUT p y x1 x2 za zb g1 g2 ix ib vdd 0 dccii_core
 
 .control
+* The runner lists the fingers of the Z-leg and fold devices in z_fingers
 save all
-+ @n.xdut.xconveyor.xmcza.nsg13_hv_nmos[vds] @n.xdut.xconveyor.xmcza.nsg13_hv_nmos[vdss]
-+ @n.xdut.xconveyor.xmccza.nsg13_hv_nmos[vds] @n.xdut.xconveyor.xmccza.nsg13_hv_nmos[vdss]
-+ @n.xdut.xconveyor.xmczb.nsg13_hv_nmos[vds] @n.xdut.xconveyor.xmczb.nsg13_hv_nmos[vdss]
-+ @n.xdut.xconveyor.xmcczb.nsg13_hv_nmos[vds] @n.xdut.xconveyor.xmcczb.nsg13_hv_nmos[vdss]
-+ @n.xdut.xconveyor.xmcopy_fold.nsg13_hv_nmos[vds] @n.xdut.xconveyor.xmcopy_fold.nsg13_hv_nmos[vdss]
-+ @n.xdut.xconveyor.xmcascode_fold.nsg13_hv_nmos[vds] @n.xdut.xconveyor.xmcascode_fold.nsg13_hv_nmos[vdss]
+foreach finger $z_fingers
+  save @n.{$finger}.nsg13_hv_nmos[vds] @n.{$finger}.nsg13_hv_nmos[vdss]
+end
 
 * Results pass between analyses as variables, because each analysis opens a new plot
 set op_ok = 0
@@ -68,17 +66,16 @@ end
 let idd_ma = -i(vdd)*1e3
 let offset_za_ua = i(vsense_za)*1e6
 let offset_zb_ua = i(vsense_zb)*1e6
-* vds - vdsat of every NMOS device in the Z legs and the fold, vdsat from the model (vdss)
-let margins = vector(6)
-let margins[0] = @n.xdut.xconveyor.xmcza.nsg13_hv_nmos[vds] - @n.xdut.xconveyor.xmcza.nsg13_hv_nmos[vdss]
-let margins[1] = @n.xdut.xconveyor.xmccza.nsg13_hv_nmos[vds] - @n.xdut.xconveyor.xmccza.nsg13_hv_nmos[vdss]
-let margins[2] = @n.xdut.xconveyor.xmczb.nsg13_hv_nmos[vds] - @n.xdut.xconveyor.xmczb.nsg13_hv_nmos[vdss]
-let margins[3] = @n.xdut.xconveyor.xmcczb.nsg13_hv_nmos[vds] - @n.xdut.xconveyor.xmcczb.nsg13_hv_nmos[vdss]
-let margins[4] = @n.xdut.xconveyor.xmcopy_fold.nsg13_hv_nmos[vds] - @n.xdut.xconveyor.xmcopy_fold.nsg13_hv_nmos[vdss]
-let margins[5] = @n.xdut.xconveyor.xmcascode_fold.nsg13_hv_nmos[vds] - @n.xdut.xconveyor.xmcascode_fold.nsg13_hv_nmos[vdss]
-let z_margin = vecmin(margins)
+* vds - vdsat of every NMOS finger in the Z legs and the fold, vdsat from the model (vdss)
+let z_margin = 10
+foreach finger $z_fingers
+  let margin = @n.{$finger}.nsg13_hv_nmos[vds] - @n.{$finger}.nsg13_hv_nmos[vdss]
+  if margin < z_margin
+    let z_margin = margin
+  end
+end
 set z_margin = "$&z_margin"
-print offset1 offset2 idd_ma offset_za_ua offset_zb_ua margins
+print offset1 offset2 idd_ma offset_za_ua offset_zb_ua z_margin
 if $op_ok = 0
   echo "conveyor: X1 or X2 not held at Y in the operating point, figures withheld"
 end

@@ -3,6 +3,7 @@ import re
 import numpy as np
 
 from .figures import report
+from .probes import read_devices
 from .spectrum import MeasurementError, harmonics, read_value, read_wrdata, rms_band, thd_db
 
 PERIODS = 8
@@ -87,6 +88,21 @@ def read_noise(path):
             continue
         devices[device] = data[:, index]
     return frequency, total, devices
+
+
+def schematic_names(devices, names):
+    """Each device's spectrum under its schematic name, since the drawn core names its fingers its own way.
+
+    A device is named as prefix.path.inner (n.x1.x1.xb.x10.nsg13_hv_nmos); the path is looked up in the
+    map of the core's devices, and one that is not there keeps its name.
+    """
+    renamed = {}
+    for device, density in devices.items():
+        prefix, _, rest = device.partition(".")
+        path, _, inner = rest.rpartition(".")
+        name = f"{prefix}.{names.get(path, path)}.{inner}" if path else device
+        renamed[name] = renamed.get(name, 0) + density ** 2
+    return {name: np.sqrt(power) for name, power in renamed.items()}
 
 
 def group_noise(frequency, total, devices):
@@ -174,6 +190,7 @@ def measure(folder):
     noise = rms_band(noise_frequency, density, *BAND)
     if not 0.8 < noise / noise_total < 1.25:
         raise MeasurementError(f"integrated noise {noise:.3g} A disagrees with ngspice's {noise_total:.3g} A")
+    devices = schematic_names(devices, read_devices(folder / "core_devices.txt"))
     squares = group_noise(noise_frequency, density, devices)
     # The load's own noise is left out
     filter_noise = np.sqrt(max(noise ** 2 - squares["load"], 0.0))

@@ -1,4 +1,4 @@
-"""Whole-filter benches: each corner's settled state, then the bench from it.
+"""Benches through the runner: device lists from the netlist, each corner's settled state, then the bench.
 
 Newton's method from zero fails on the whole filter at some corners and codes,
 and ngspice then falls back to a transient operating point that can end in a
@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from .figures import print_figures
+from .probes import control_lines, core_names, device_lines
 from .spectrum import MeasurementError, read_value
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,6 +41,29 @@ BEFORE = {"function": "function_f0"}
 AFTER = {"function": ("function_forced", ("x1", "x2"))}
 # Decks of one more input step each, from the settled state, for measures that refine their own steps
 STEPS = {"dynamic_range": "dynamic_range_step"}
+# Benches of the core alone, with no settled state of the filter
+BLOCKS = ("conveyor",)
+# Core instances of the whole-filter benches, whose devices the noise groups name
+CORES = ("x1.x1.xa", "x1.x1.xb")
+# Device lists that a deck loops over: core instances and schematic devices. The extracted core
+# draws each device as fingers under names of its own, so a deck never names a device itself.
+PROBES = {
+    "conveyor": {
+        "z_fingers": (("xdut",), ("xconveyor.xmcza", "xconveyor.xmccza", "xconveyor.xmczb", "xconveyor.xmcczb",
+                                 "xconveyor.xmcopy_fold", "xconveyor.xmcascode_fold")),
+    },
+    "thd": {
+        "headroom_nmos": (CORES, ("xconveyor.xmsense1", "xconveyor.xminput1", "xconveyor.xmsense2",
+                                    "xconveyor.xminput2", "xconveyor.xmcza", "xconveyor.xmccza",
+                                    "xconveyor.xmczb", "xconveyor.xmcczb")),
+        "headroom_pmos": (CORES, ("xconveyor.xmix1", "xconveyor.xmix2", "xconveyor.xmpza", "xconveyor.xmpcza",
+                                    "xconveyor.xmpzb", "xconveyor.xmpczb")),
+        "sense_a1": (CORES[:1], ("xconveyor.xmsense1",)),
+        "sense_a2": (CORES[:1], ("xconveyor.xmsense2",)),
+        "sense_b1": (CORES[1:], ("xconveyor.xmsense1",)),
+        "sense_b2": (CORES[1:], ("xconveyor.xmsense2",)),
+    },
+}
 
 
 def spiceinit(folder, pdk_root):
@@ -131,11 +155,22 @@ def figures(log_text):
     return found
 
 
+def probe_files(bench, folder, netlist):
+    """The deck's device lists as a .control block, and the map of the core's device names."""
+    names = core_names(netlist.read_text())
+    probes = folder / "probes.inc"
+    probes.write_text("\n".join(control_lines(names, PROBES.get(bench, {}))) + "\n")
+    (folder / "core_devices.txt").write_text("\n".join(device_lines(names, CORES)) + "\n")
+    return probes
+
+
 def run(bench, folder, header, netlist, pdk_root):
-    if bench not in MEASURES:
-        raise MeasurementError(f"no whole-filter bench {bench}")
+    if bench not in MEASURES and bench not in BLOCKS:
+        raise MeasurementError(f"no bench {bench} for the runner")
     spiceinit(folder, pdk_root)
-    includes = [header, netlist]
+    includes = [header, netlist, probe_files(bench, folder, netlist)]
+    if bench in BLOCKS:
+        return figures(simulate(deck(bench, includes, folder), folder))
     simulate(deck("startup", includes, folder), folder)
     settled = folder / "nodeset.inc"
     settled.write_text("\n".join(nodesets(folder / "startup.txt")) + "\n")

@@ -160,6 +160,7 @@ def write_noise(path, filter_density, load_density, names=NOISE_NAMES, total=Non
 
 def write_dr(folder, f, noise_density, crossing, steps, load_density=3e-12):
     write_noise(folder / "dr_noise.txt", noise_density, load_density)
+    (folder / "core_devices.txt").write_text("x1.x1.xb.xpair.xm1 x1.x1.xb.xpair.xm1\n")
     (folder / "dr_noise_total.txt").write_text(f"{np.hypot(noise_density, load_density) * np.sqrt(9.9e6)}\n")
     (folder / "dr_fin.txt").write_text(f"{f}\n")
     (folder / "dr_amplitudes.txt").write_text(" ".join(f"{step:g}" for step in steps) + "\n")
@@ -277,6 +278,22 @@ def test_dynamic_range_of_known_files(tmp_path):
     figures = dr.measure(tmp_path)
     assert figures["i_1pct_peak_ua"] == pytest.approx(30, rel=1e-2)
     assert figures["dr_db"] == pytest.approx(20 * np.log10(30e-6 / np.sqrt(2) / (7e-12 * np.sqrt(9.9e6))), abs=0.1)
+
+
+def test_noise_of_drawn_fingers_joins_its_schematic_device():
+    devices = {"n.x1.x1.xb.x10.nsg13_hv_nmos": np.full(3, 3e-12), "n.x1.x1.xb.x11.nsg13_hv_nmos": np.full(3, 4e-12),
+               "n.xl.nr1": np.full(3, 1e-12)}
+    names = {"x1.x1.xb.x10": "x1.x1.xb.xpair.xm1", "x1.x1.xb.x11": "x1.x1.xb.xpair.xm1"}
+    renamed = dr.schematic_names(devices, names)
+    assert sorted(renamed) == ["n.x1.x1.xb.xpair.xm1.nsg13_hv_nmos", "n.xl.nr1"]
+    assert renamed["n.x1.x1.xb.xpair.xm1.nsg13_hv_nmos"] == pytest.approx(np.full(3, 5e-12))
+
+
+def test_dynamic_range_fails_without_the_device_map(tmp_path):
+    write_dr(tmp_path, 1.9e6, 7e-12, 30e-6, [0.15, 0.25, 0.35])
+    (tmp_path / "core_devices.txt").unlink()
+    with pytest.raises(MeasurementError):
+        dr.measure(tmp_path)
 
 
 def test_dynamic_range_fails_on_a_missing_run(tmp_path):
