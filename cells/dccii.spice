@@ -67,16 +67,4 @@ XMpzb QB FOLD RZB VDD sg13_hv_pmos w=80u l=1u ng=8 $ PMOS copy of branch 1, equa
 XMpczb ZB PCAS QB QB sg13_hv_pmos w=60u l=0.5u ng=6 $ equal to XMfold_cascode
 XMczb NB G2 VSS VSS sg13_hv_nmos w=80u l=0.6u ng=8 $ NMOS copy of branch 2
 XMcczb ZB F2 NB VSS sg13_hv_nmos w=60u l=0.5u ng=6 $ same gate as XMsense2, drain matched
-
-* WIRE LOADS
-XW1 X1 VSS cparasitic c=20f
-XW2 X2 VSS cparasitic c=20f
-XW3 ZA VSS cparasitic c=20f
-XW4 ZB VSS cparasitic c=20f
-XW5 G1 VSS cparasitic c=20f
-XW6 G2 VSS cparasitic c=20f
-XW7 F1 VSS cparasitic c=20f
-XW8 F2 VSS cparasitic c=20f
-XW9 FOLD VSS cparasitic c=20f
-XW10 PCAS VSS cparasitic c=20f
 .ends
