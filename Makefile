@@ -4,13 +4,24 @@ PYTHON ?= python3
 BLOCK_BENCHES := conveyor pair_dc buffer_loop dac_dc cm_ref_dc bias_dc
 FILTER_BENCHES := tuning thd dynamic_range power function
 
-.PHONY: all tables main signoff test check $(BLOCK_BENCHES) $(FILTER_BENCHES)
+CORE_GDS := build/layout/dccii_core.gds
+CORE_LAYERS := Activ pSD NWell Metal1 Metal2 Metal3 Metal4 Metal5
 
-all: tables
+.PHONY: all tables layout picture main signoff test check $(BLOCK_BENCHES) $(FILTER_BENCHES)
+
+all: tables layout
 
 # TABLES
 tables:
 	$(PYTHON) tables/gmid.py
+
+# LAYOUT
+layout:
+	$(PYTHON) layout/dccii_core.py
+	$(PYTHON) layout/rules.py $(CORE_GDS) --require $(CORE_LAYERS)
+
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/layout_dccii_core.png
 
 # ONE BENCH AT ONE CORNER
 $(BLOCK_BENCHES) $(FILTER_BENCHES):
