@@ -39,10 +39,9 @@ ROWS = [
               ("XMinput2", "XMsense2", "XMcza", "XMccza", "XMczb", "XMcczb")]),
     ("resistor", [("XRix1",), "|", ("XRreplica", "XRix_diode"), "|", ("XRix2",)]),
     ("resistor", [("XRfold", "XRfold_cascode"), "|", ("XRza", "XRzb")]),
-    ("pmos", [("XMgate_load1", "XMtail1", "XMix1"), "|", ("XMbias", "XMreplica_load", "XMix_diode"), "|",
-              ("XMix2", "XMtail2", "XMgate_load2")]),
-    ("pmos", [("XMfy1", "XMfx1"), ("XMfold_cascode",), "|", ("XMfold", "XMpza", "XMpzb"), "|", ("XMpcza",), ("XMpczb",),
-              ("XMfx2", "XMfy2")]),
+    ("pmos", [("XMgate_load1", "XMtail1", "XMix1"), "|", ("XMbias", "XMreplica_load", "XMix_diode"), ("XMfold_cascode",),
+              "|", ("XMix2", "XMtail2", "XMgate_load2")]),
+    ("pmos", [("XMfy1", "XMfx1"), ("XMpcza",), "|", ("XMpza", "XMfold", "XMpzb"), "|", ("XMpczb",), ("XMfx2", "XMfy2")]),
     ("cap", [("XCgate1",), "|", ("XCgate2",)]),
 ]
 SEGMENT = 16.0      # longest straight rppd segment; longer resistors are drawn as segments in series
@@ -317,29 +316,38 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
         activ = max(shapes(cell, "Activ"), key=lambda box: box[1][0])
         return activ[1][0] + 0.75
 
-    entries = []
+    def span(part):
+        return sum(sum(width(name) for name in group) + DEVICE_GAP * (len(group) - 1) for group in part) + \
+            GROUP_GAP * (len(part) - 1)
+
+    # The parts left and right of the centre part start at mirror places about x = centre, so that
+    # devices of equal size in them mirror each other's Activ.
+    parts, part = [], []
     for group in groups:
         if group == "|":
-            entries.append(("centre", None))
+            parts.append(part)
+            part = []
         else:
-            entries.append(("group", group))
-    total = 0.0
-    widths = []
-    for index, (what, group) in enumerate(entries):
-        if what == "group":
-            widths.append(sum(width(name) for name in group) + DEVICE_GAP * (len(group) - 1))
-            total += widths[-1]
-        else:
-            widths.append(0.0)
-    count = sum(1 for what, _ in entries if what == "group")
-    total += GROUP_GAP * (count - 1)
-    x = snap(centre - total / 2)
-    top = y
+            part.append(group)
+    parts.append(part)
+    if len(parts) == 2:
+        parts.insert(1, [])
+    pad = 0.75 if kind in ("nmos", "pmos") else 1.0  # what each device's width holds right of its body
+    if len(parts) == 1:
+        starts = [snap(centre - (span(parts[0]) - pad) / 2)]
+    elif len(parts) == 3:
+        middle = span(parts[1]) if parts[1] else pad
+        first = snap(centre - (middle - pad) / 2)
+        starts = [snap(first - GROUP_GAP + pad - span(parts[0])), first, snap(first + middle - pad + GROUP_GAP)]
+    else:
+        raise SystemExit(f"a row has {len(parts) - 1} centre marks: none, one or two")
+    x_left = min(start for start, part in zip(starts, parts) if part)
+    x_right = max(start + span(part) for start, part in zip(starts, parts) if part)
     pair_done = {}
-    for (what, group), group_width in zip(entries, widths):
-        if what == "centre":
-            continue
-        x0 = x
+
+    def draw_group(group, x):
+        """Draws one group from x; returns the place of the next group and the group's top."""
+        x0, top = x, y
         for name in group:
             if kind in ("nmos", "pmos"):
                 if name == "dummy":
@@ -363,12 +371,18 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
             bodies = {netlist[name][1][3] for name in group}
             if len(bodies) != 1:
                 raise SystemExit(f"the group {group} holds PMOS of the bodies {sorted(bodies)}: one well each")
-            body = bodies.pop()
-            drawing.tap(body, x0 - 1.3, x1 + 0.2, y - 2.1, True)
+            drawing.tap(bodies.pop(), x0 - 1.3, x1 + 0.2, y - 2.1, True)
             drawing.rect("NWell", x0 - 2.0, y - 2.8, x1 + 0.9, top + 0.3)
-        x = x1 + GROUP_GAP
+        return snap(x1 + GROUP_GAP), top
+
+    top = y
+    for start, part in zip(starts, parts):
+        x = start
+        for group in part:
+            x, up = draw_group(group, x)
+            top = max(top, up)
     if kind in ("nmos", "pmos"):
-        drawing.rect("ThickGateOx", centre - total / 2 - 2.6, y - 3.1, centre + total / 2 + 1.5, top + 0.6)
+        drawing.rect("ThickGateOx", x_left - 2.6, y - 3.1, x_right + 1.5, top + 0.6)
     for name in [n for n in PAIR if n != "dummy"]:
         if kind == "nmos" and tuple(PAIR) in groups and pair_done.get(name) != int(netlist[name][2].get("ng", 1)):
             raise SystemExit(f"{name} has {int(netlist[name][2].get('ng', 1))} fingers, the pair's pattern {pair_done.get(name)}")
