@@ -100,3 +100,50 @@ Linearity and noise
 - **Large-signal collapse.** At 0.4 V peak differential the output at f0 falls from 46 to 32 uA with
   -11.5 dB of THD, and at 0.6 V to 10 uA. The dynamic_range measure first sorted its steps by output
   amplitude and so took the collapsed step for a small one. It now takes the steps in input order.
+
+Layout
+------
+
+The core is drawn by a short script from the kit's PCells in hand-placed rows: the ohmic pair as a
+common-centroid row of single fingers (dummy, XM1, XM2, XM2, XM1, dummy), the branch 1 devices of the
+conveyor mirrored about the centre line by their branch 2 twins, every NMOS group beside its own
+substrate tie, every PMOS group in a well of its body's net. Each terminal rises on Metal4 to a Metal3
+track of its net above its row, and the tracks of one net join on a Metal5 spine at the left edge.
+Long rppd resistors are drawn as straight segments of at most 16 um in series.
+
+- **Well tie enclosure in thick oxide.** The first wells held their n+ ties by 0.35 um, and the kit's
+  deck asks 0.62 um inside ThickGateOx (NW.e1, 18 places). The wells now hold them by 0.7 um.
+- **Tie contacts past the Activ end.** The contact row of a tie strip was counted from the strip's
+  length less 0.3 um, so its last contact sat 0.01 um past the Activ end (Cnt.c). It now leaves
+  0.23 um at each end.
+- **Vias off the grid.** Rows that began at a centre less half their width started off the 5 nm grid,
+  and snapping each corner of a via on its own gave Via1 of 0.185 and 0.195 um (V1.a, 11 places). Row
+  starts and via centres are now snapped before the sizes are added.
+- **Device probes on the extracted netlist.** Magic renumbers the devices of the extracted core, so the
+  conveyor bench's probes of the Z-leg and fold devices void the whole run there, and the row
+  conveyor_bandwidth gave no value at any corner. The core's own configuration runs the conveyor bench
+  less those probes, generated from it on each build and compared with the committed copy. The
+  Z-leg margin and the other device figures still need the schematic.
+- **Twins off the mirror axis.** The first rows were centred as a whole, so a branch 1 device and its
+  branch 2 twin sat up to 0.4 um off mirror places when the two sides held different groups. The parts
+  beside each row's centre part now start at mirror places about the centre line.
+
+The figures below come from ``signoff run signoff/dccii_core.toml`` on commit f8ddd93, from the
+extracted layout (capacitance only, the conveyor bench less its device probes).
+
+- Area 24,850 um2 (137.3 by 181.0 um), 1,288 fF of wiring capacitance in all.
+- DRC: no error in the kit's KLayout deck. LVS: the netlists match uniquely (60 devices, 38 nets).
+- The project's rule script finds every N+ area within 20 um of a substrate tie and no spacing fault
+  beside wide lines.
+
+=========  ========  ========  ===========  ============
+corner     gain      gain ZA   bandwidth    peaking
+=========  ========  ========  ===========  ============
+tt         0.9999    0.9977    176.7 MHz    2.18 dB
+ss_cold    0.9990    0.9969    188.6 MHz    1.65 dB
+ss_hot     0.9992    0.9966    162.2 MHz    2.68 dB
+ff_cold    0.9999    0.9981    186.4 MHz    1.47 dB
+=========  ========  ========  ===========  ============
+
+The gains are at 1 MHz, ZB and ZA per unit differential X current. The bandwidth row asks at least
+20 MHz.

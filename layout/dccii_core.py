@@ -29,9 +29,9 @@ TRACK_PITCH = 0.8
 SPINE_PITCH = 0.8
 
 # ROWS
-# Each row is drawn left to right from the centre line outwards: a tuple is a group of devices
-# in one well (PMOS) or beside one substrate tie (NMOS); "|" marks the centre line.
-# Devices of branch 1 (X1) lie left of the centre line, their branch 2 copies mirror them on the right.
+# Each row lists its groups left to right. A group shares one well (PMOS) or one substrate tie (NMOS).
+# "|" marks the edges of the centre part; the parts beside it start at mirror places about the centre
+# line, so that a branch 1 device on the left mirrors its branch 2 twin on the right.
 PAIR = ["dummy", "XM1", "XM2", "XM2", "XM1", "dummy"]  # common centroid, one finger each
 ROWS = [
     ("nmos", [("XMfo1", "XMfd1", "XMgate1"), "|", tuple(PAIR), "|", ("XMgate2", "XMfd2", "XMfo2")]),
@@ -178,7 +178,7 @@ class Drawing:
         self.library = library
         self.top = gdstk.Cell("dccii_core")
         self.cells = {cell.name: cell for cell in library.cells}
-        self.terminals = []  # (net, x, y, lowest metal index, row)
+        self.terminals = []  # (net, x, y, row)
         self.row = 0
 
     def rect(self, layer, x0, y0, x1, y1):
