@@ -132,7 +132,7 @@ The figures below come from ``signoff run signoff/dccii_core.toml`` on commit f8
 extracted layout (capacitance only, the conveyor bench less its device probes).
 
 - Area 24,850 um2 (137.3 by 181.0 um), 1,288 fF of wiring capacitance in all.
-- DRC: no error in the kit's KLayout deck. LVS: the netlists match uniquely (60 devices, 38 nets).
+- The kit's KLayout deck finds no DRC error, and LVS matches the netlists uniquely (60 devices, 38 nets).
 - The project's rule script finds every N+ area within 20 um of a substrate tie and no spacing fault
   beside wide lines.
 
