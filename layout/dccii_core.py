@@ -1,6 +1,7 @@
 """Draws dccii_core into build/layout/dccii_core.gds from the kit's PCells and hand-placed rows."""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -34,15 +35,16 @@ SPINE_PITCH = 0.8
 # line, so that a branch 1 device on the left mirrors its branch 2 twin on the right.
 PAIR = ["dummy", "XM1", "XM2", "XM2", "XM1", "dummy"]  # common centroid, one finger each
 ROWS = [
-    ("nmos", [("XMfo1", "XMfd1", "XMgate1"), "|", tuple(PAIR), "|", ("XMgate2", "XMfd2", "XMfo2")]),
-    ("nmos", [("XMcascode_fold", "XMcopy_fold", "XMsense1", "XMinput1"), "|", ("XMreplica",), "|",
-              ("XMinput2", "XMsense2", "XMcza", "XMccza", "XMczb", "XMcczb")]),
+    ("cap", [("XCgate1",), "|", ("XCgate2",)]),
+    ("nmos", [("XMgate1",), "|", tuple(PAIR), "|", ("XMgate2", "XMczb", "XMcczb")]),
+    ("nmos", [("XMfo1", "XMfd1"), ("XMcascode_fold", "XMcopy_fold", "XMsense1", "XMinput1"), "|", ("XMreplica",), "|",
+              ("XMinput2", "XMsense2", "XMcza", "XMccza"), ("XMfd2", "XMfo2")]),
+    ("pmos", [("XMfy1", "XMfx1"), ("XMtail1", "XMix1"), "|", ("XMbias", "XMreplica_load", "XMix_diode"), "|",
+              ("XMix2", "XMtail2"), ("XMfx2", "XMfy2")]),
+    ("pmos", [("XMgate_load1",), ("XMpcza",), "|", ("XMpza", "XMfold", "XMpzb"), ("XMfold_cascode",), "|",
+              ("XMpczb",), ("XMgate_load2",)]),
     ("resistor", [("XRix1",), "|", ("XRreplica", "XRix_diode"), "|", ("XRix2",)]),
     ("resistor", [("XRfold", "XRfold_cascode"), "|", ("XRza", "XRzb")]),
-    ("pmos", [("XMgate_load1", "XMtail1", "XMix1"), "|", ("XMbias", "XMreplica_load", "XMix_diode"), ("XMfold_cascode",),
-              "|", ("XMix2", "XMtail2", "XMgate_load2")]),
-    ("pmos", [("XMfy1", "XMfx1"), ("XMpcza",), "|", ("XMpza", "XMfold", "XMpzb"), "|", ("XMpczb",), ("XMfx2", "XMfy2")]),
-    ("cap", [("XCgate1",), "|", ("XCgate2",)]),
 ]
 SEGMENT = 16.0      # longest straight rppd segment; longer resistors are drawn as segments in series
 DEVICE_GAP = 2.2    # between devices of one group
@@ -180,9 +182,14 @@ class Drawing:
         self.cells = {cell.name: cell for cell in library.cells}
         self.terminals = []  # (net, x, y, row)
         self.row = 0
+        self.flip = None  # twice the x of the line that the present part is mirrored about
+
+    def fx(self, x):
+        return snap(self.flip - x) if self.flip is not None else snap(x)
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYER[layer]
+        x0, x1 = self.fx(x0), self.fx(x1)
         self.top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
                                      layer=number, datatype=datatype))
 
@@ -199,10 +206,15 @@ class Drawing:
 
     def terminal(self, net, x, y, low):
         self.stack(x, y, low, 3)
-        self.terminals.append((net, snap(x), snap(y), self.row))
+        self.terminals.append((net, self.fx(x), snap(y), self.row))
 
     def place(self, name, x, y, rotation=0.0):
-        self.top.add(gdstk.Reference(self.cells[name], (snap(x), snap(y)), rotation=rotation))
+        if self.flip is None:
+            reference = gdstk.Reference(self.cells[name], (snap(x), snap(y)), rotation=rotation)
+        else:
+            reference = gdstk.Reference(self.cells[name], (self.fx(x), snap(y)), rotation=math.pi - rotation,
+                                        x_reflection=True)
+        self.top.add(reference)
         return self.cells[name]
 
     # MOS
@@ -252,7 +264,7 @@ class Drawing:
         for index in range(count):
             left, bottom = x + index * 1.0, y + index * pitch
             # turned a quarter clockwise: the body runs from (left, bottom) to (left + length, bottom + width)
-            self.place(cell_name, left, bottom + width, rotation=-1.5707963267948966)
+            self.place(cell_name, left, bottom + width, rotation=-math.pi / 2)
             low, high = [(left + (box[0][1] + box[1][1]) / 2, bottom + width / 2) for box in (pads[0], pads[-1])]
             ends.append((low, high))
         for index in range(count - 1):
@@ -279,10 +291,10 @@ class Drawing:
         self.rect("Metal5", via_x - 0.4, via_y - 0.4, via_x + 1.4, via_y + 0.4)
         self.square("Via4", via_x + 1.0, via_y, VIA)
         self.square("Metal4", via_x + 1.0, via_y, PAD)
-        self.terminals.append((top_net, snap(via_x + 1.0), snap(via_y), self.row))
+        self.terminals.append((top_net, self.fx(via_x + 1.0), snap(via_y), self.row))
         self.square("Via4", x + 2.0, y + 2.0, VIA)
         self.square("Metal4", x + 2.0, y + 2.0, PAD)
-        self.terminals.append((bottom_net, snap(x + 2.0), snap(y + 2.0), self.row))
+        self.terminals.append((bottom_net, self.fx(x + 2.0), snap(y + 2.0), self.row))
         return x + size[0] + 1.0, via_y + 1.0
 
     # TAPS
@@ -376,11 +388,17 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
         return snap(x1 + GROUP_GAP), top
 
     top = y
-    for start, part in zip(starts, parts):
+    for side, (start, part) in enumerate(zip(starts, parts)):
+        if side == 2 and len(parts) == 3 and part:
+            # the right part is drawn as the mirror image of its own mirror image on the left
+            drawing.flip = snap(2 * centre)
+            start = snap(2 * centre - start - span(part) + pad)
+            part = [tuple(reversed(group)) for group in reversed(part)]
         x = start
         for group in part:
             x, up = draw_group(group, x)
             top = max(top, up)
+        drawing.flip = None
     if kind in ("nmos", "pmos"):
         drawing.rect("ThickGateOx", x_left - 2.6, y - 3.1, x_right + 1.5, top + 0.6)
     for name in [n for n in PAIR if n != "dummy"]:
@@ -417,14 +435,22 @@ def draw():
 
 def wire(drawing, channels):
     """Risers on Metal4 from each terminal up to its net's Metal3 track in the channel above its row;
-    tracks of one net in several channels joined by a Metal5 spine left of the rows."""
+    tracks of one net in several channels joined by a Metal5 spine beside the rows, on the side where
+    the net's terminals lie on the whole."""
+    xs_of = {}
+    for net, x, _, _ in drawing.terminals:
+        xs_of.setdefault(net, []).append(x)
     left = min(x for _, x, _, _ in drawing.terminals) - 2.0
+    right = max(x for _, x, _, _ in drawing.terminals) + 2.0
     spread = {}
     for channel in channels:
         for net in channel:
             spread[net] = spread.get(net, 0) + 1
     spines = [net for net in dict.fromkeys(net for channel in channels for net in channel) if spread[net] > 1]
-    spine_x = {net: snap(left - SPINE_PITCH * (len(spines) - position)) for position, net in enumerate(spines)}
+    on_left = [net for net in spines if sum(xs_of[net]) <= 0]
+    on_right = [net for net in spines if sum(xs_of[net]) > 0]
+    spine_x = {net: snap(left - SPINE_PITCH * position) for position, net in enumerate(on_left)}
+    spine_x |= {net: snap(right + SPINE_PITCH * position) for position, net in enumerate(on_right)}
     reach = {}
     for net, x, y, row in drawing.terminals:
         track = channels[row][net]
@@ -433,10 +459,10 @@ def wire(drawing, channels):
         reach.setdefault((row, net), []).append(x)
     for (row, net), xs in reach.items():
         track = channels[row][net]
-        start = spine_x.get(net, min(xs))
-        drawing.rect("Metal3", start - PAD / 2, track - WIRE / 2, max(xs) + PAD / 2, track + WIRE / 2)
+        ends = xs + ([spine_x[net]] if net in spine_x else [])
+        drawing.rect("Metal3", min(ends) - PAD / 2, track - WIRE / 2, max(ends) + PAD / 2, track + WIRE / 2)
         if net in spine_x:
-            drawing.stack(start, track, 2, 4)
+            drawing.stack(spine_x[net], track, 2, 4)
     for net, x in spine_x.items():
         ys = [channel[net] for channel in channels if net in channel]
         drawing.rect("Metal5", x - WIRE / 2, min(ys), x + WIRE / 2, max(ys))
