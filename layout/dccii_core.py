@@ -30,19 +30,19 @@ TRACK_PITCH = 0.8
 SPINE_PITCH = 0.8
 
 # ROWS
-# Each row lists its groups left to right. A group shares one well (PMOS) or one substrate tie (NMOS).
+# Each row lists its groups left to right. A group of PMOS shares one well, a group of NMOS one substrate tie.
 # "|" marks the edges of the centre part; the parts beside it start at mirror places about the centre
 # line, so that a branch 1 device on the left mirrors its branch 2 twin on the right.
 PAIR = ["dummy", "XM1", "XM2", "XM2", "XM1", "dummy"]  # common centroid, one finger each
 ROWS = [
     ("cap", [("XCgate1",), "|", ("XCgate2",)]),
-    ("nmos", [("XMgate1",), "|", tuple(PAIR), "|", ("XMgate2", "XMczb", "XMcczb")]),
-    ("nmos", [("XMfo1", "XMfd1"), ("XMcascode_fold", "XMcopy_fold", "XMsense1", "XMinput1"), "|", ("XMreplica",), "|",
-              ("XMinput2", "XMsense2", "XMcza", "XMccza"), ("XMfd2", "XMfo2")]),
-    ("pmos", [("XMfy1", "XMfx1"), ("XMtail1", "XMix1"), "|", ("XMbias", "XMreplica_load", "XMix_diode"), "|",
-              ("XMix2", "XMtail2"), ("XMfx2", "XMfy2")]),
-    ("pmos", [("XMgate_load1",), ("XMpcza",), "|", ("XMpza", "XMfold", "XMpzb"), ("XMfold_cascode",), "|",
-              ("XMpczb",), ("XMgate_load2",)]),
+    ("mos", [("XMgate1",), "|", tuple(PAIR), "|", ("XMgate2", "XMczb", "XMcczb")]),
+    ("mos", [("XMcascode_fold", "XMcopy_fold", "XMsense1", "XMinput1"), "|", ("XMreplica",), "|",
+             ("XMinput2", "XMsense2", "XMcza", "XMccza")]),
+    ("mos", [("XMfo1", "XMfd1"), ("XMfy1", "XMfx1"), ("XMtail1", "XMix1"), "|",
+             ("XMbias", "XMreplica_load", "XMix_diode"), "|", ("XMix2", "XMtail2"), ("XMfx2", "XMfy2"), ("XMfd2", "XMfo2")]),
+    ("mos", [("XMgate_load1",), ("XMpcza",), "|", ("XMpza", "XMfold", "XMpzb"), ("XMfold_cascode",), "|",
+             ("XMpczb",), ("XMgate_load2",)]),
     ("resistor", [("XRix1",), "|", ("XRreplica", "XRix_diode"), "|", ("XRix2",)]),
     ("resistor", [("XRfold", "XRfold_cascode"), "|", ("XRza", "XRzb")]),
 ]
@@ -344,7 +344,7 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
     parts.append(part)
     if len(parts) == 2:
         parts.insert(1, [])
-    pad = 0.75 if kind in ("nmos", "pmos") else 1.0  # what each device's width holds right of its body
+    pad = 0.75 if kind == "mos" else 1.0  # what each device's width holds right of its body
     if len(parts) == 1:
         starts = [snap(centre - (span(parts[0]) - pad) / 2)]
     elif len(parts) == 3:
@@ -361,7 +361,7 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
         """Draws one group from x; returns the place of the next group and the group's top."""
         x0, top = x, y
         for name in group:
-            if kind in ("nmos", "pmos"):
+            if kind == "mos":
                 if name == "dummy":
                     right, up = drawing.mos("unit_dummy", ["VSS"] * 4, x, y)
                 elif name in PAIR:
@@ -377,14 +377,20 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
             top = max(top, up)
             x = snap(right + DEVICE_GAP)
         x1 = x - DEVICE_GAP
-        if kind == "nmos":
-            drawing.tap("VSS", x0 - 1.3, x1 + 0.2, y - 2.1, False)
-        elif kind == "pmos":
-            bodies = {netlist[name][1][3] for name in group}
-            if len(bodies) != 1:
-                raise SystemExit(f"the group {group} holds PMOS of the bodies {sorted(bodies)}: one well each")
-            drawing.tap(bodies.pop(), x0 - 1.3, x1 + 0.2, y - 2.1, True)
-            drawing.rect("NWell", x0 - 2.0, y - 2.8, x1 + 0.9, top + 0.3)
+        if kind == "mos":
+            models = {netlist[name][0] for name in group if name != "dummy"} or {"sg13_hv_nmos"}
+            bodies = {netlist[name][1][3] if name != "dummy" else "VSS" for name in group}
+            if len(models) != 1 or len(bodies) != 1:
+                raise SystemExit(f"the group {group} holds {sorted(models)} of the bodies {sorted(bodies)}: "
+                                 "one kind and one body a group")
+            body = bodies.pop()
+            if models == {"sg13_hv_nmos"}:
+                if body != "VSS":
+                    raise SystemExit(f"the group {group} has its NMOS body on {body}: the substrate is VSS")
+                drawing.tap(body, x0 - 1.3, x1 + 0.2, y - 2.1, False)
+            else:
+                drawing.tap(body, x0 - 1.3, x1 + 0.2, y - 2.1, True)
+                drawing.rect("NWell", x0 - 2.0, y - 2.8, x1 + 0.9, top + 0.3)
         return snap(x1 + GROUP_GAP), top
 
     top = y
@@ -399,10 +405,10 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
             x, up = draw_group(group, x)
             top = max(top, up)
         drawing.flip = None
-    if kind in ("nmos", "pmos"):
+    if kind == "mos":
         drawing.rect("ThickGateOx", x_left - 2.6, y - 3.1, x_right + 1.5, top + 0.6)
     for name in [n for n in PAIR if n != "dummy"]:
-        if kind == "nmos" and tuple(PAIR) in groups and pair_done.get(name) != int(netlist[name][2].get("ng", 1)):
+        if tuple(PAIR) in groups and pair_done.get(name) != int(netlist[name][2].get("ng", 1)):
             raise SystemExit(f"{name} has {int(netlist[name][2].get('ng', 1))} fingers, the pair's pattern {pair_done.get(name)}")
     return top
 
@@ -420,7 +426,7 @@ def draw():
     y = 3.0
     for index, (kind, groups) in enumerate(ROWS):
         drawing.row = index
-        bottom = y + (3.2 if kind in ("nmos", "pmos") else 0.0)
+        bottom = y + (3.2 if kind == "mos" else 0.0)
         top = row_layout(drawing, netlist, kind, groups, bottom, 0.0)
         nets = []
         for net, *_ in [t for t in drawing.terminals if t[3] == index]:
