@@ -108,7 +108,8 @@ The core is drawn by a short script from the kit's PCells in hand-placed rows: t
 common-centroid row of single fingers (dummy, XM1, XM2, XM2, XM1, dummy), the branch 1 devices of the
 conveyor mirrored about the centre line by their branch 2 twins, every NMOS group beside its own
 substrate tie, every PMOS group in a well of its body's net. Each terminal rises on Metal4 to a Metal3
-track of its net above its row, and the tracks of one net join on a Metal5 spine at the left edge.
+track of its net above its row, and the tracks of one net join on a Metal5 spine at the edge on the
+side where most of its terminals lie.
 Long rppd resistors are drawn as straight segments of at most 16 um in series.
 
 - **Well tie enclosure in thick oxide.** The first wells held their n+ ties by 0.35 um, and the kit's
@@ -124,6 +125,14 @@ Long rppd resistors are drawn as straight segments of at most 16 um in series.
   conveyor_bandwidth gave no value at any corner. The core's own configuration runs the conveyor bench
   less those probes, generated from it on each build and compared with the committed copy. The
   Z-leg margin and the other device figures still need the schematic.
+- **Follower peaking from the wire on D1 and D2.** With the follower loads (XMfd, XMfo) two rows below
+  their followers, the extracted core peaked by 2.9 dB at tt and 3.4 dB at ss_hot, against the 2 dB of
+  the row conveyor_stability, while the schematic with its estimated wire loads peaks by 1.2 and 1.6 dB.
+  Leaving out the wire capacitance of one net at a time showed the X2 follower's response peaking, and
+  the load diode's drain D2 as its most sensitive node (27 fF of wire, about 0.03 dB a femtofarad at
+  ss_hot). The estimated loads had none on D1 or D2. The follower loads now sit in the follower row,
+  beside their followers, so D1 and D2 stay within one channel, and the right side of each row is drawn
+  as the mirror image of the left, so that branch 2 nets are as short as branch 1's.
 - **Twins off the mirror axis.** The first rows were centred as a whole, so a branch 1 device and its
   branch 2 twin sat up to 0.4 um off mirror places when the two sides held different groups. The parts
   beside each row's centre part now start at mirror places about the centre line.
