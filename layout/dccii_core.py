@@ -35,18 +35,19 @@ SPINE_PITCH = 0.8
 # line, so that a branch 1 device on the left mirrors its branch 2 twin on the right.
 PAIR = ["dummy", "XM1", "XM2", "XM2", "XM1", "dummy"]  # common centroid, one finger each
 ROWS = [
-    ("cap", [("XCgate1",), "|", ("XCgate2",)]),
-    ("mos", [("XMgate1",), "|", tuple(PAIR), "|", ("XMgate2", "XMczb", "XMcczb")]),
-    ("mos", [("XMcascode_fold", "XMcopy_fold", "XMsense1", "XMinput1"), "|", ("XMreplica",), "|",
-             ("XMinput2", "XMsense2", "XMcza", "XMccza")]),
-    ("mos", [("XMfo1", "XMfd1"), ("XMfy1", "XMfx1"), ("XMtail1", "XMix1"), "|",
-             ("XMbias", "XMreplica_load", "XMix_diode"), "|", ("XMix2", "XMtail2"), ("XMfx2", "XMfy2"), ("XMfd2", "XMfo2")]),
-    ("mos", [("XMgate_load1",), ("XMpcza",), "|", ("XMpza", "XMfold", "XMpzb"), ("XMfold_cascode",), "|",
-             ("XMpczb",), ("XMgate_load2",)]),
-    ("resistor", [("XRix1",), "|", ("XRreplica", "XRix_diode"), "|", ("XRix2",)]),
-    ("resistor", [("XRfold", "XRfold_cascode"), "|", ("XRza", "XRzb")]),
+    [("XCgate1",), "|", ("XCshift",), "|", ("XCgate2",)],
+    [("XMgate1",), "|", tuple(PAIR), "|", ("XMgate2", "XMczb", "XMcczb"), ("XRczb",)],
+    [("XRcopy_fold",), ("XMcascode_fold", "XMcopy_fold", "XMsense1", "XMinput1"), ("XRinput1",), "|", ("XMreplica",), "|",
+     ("XRinput2",), ("XMinput2", "XMsense2", "XMcza", "XMccza"), ("XRcza",)],
+    [("XMfo1", "XMfd1"), ("XMfy1", "XMfx1"), ("XMtail1", "XMix1"), "|", ("XMbias", "XMreplica_load", "XMix_diode"), "|",
+     ("XMix2", "XMtail2"), ("XMfx2", "XMfy2"), ("XMfd2", "XMfo2")],
+    [("XMgate_load1",), ("XMpcza",), "|", ("XMpza", "XMfold", "XMpzb"), ("XMfold_cascode",), "|", ("XMpczb",),
+     ("XMgate_load2",)],
+    [("XRix1",), "|", ("XRreplica", "XRix_diode", "XRshift"), "|", ("XRix2",)],
+    [("XRfold", "XRfold_cascode"), "|", ("XRshift_return",), "|", ("XRza", "XRzb")],
 ]
-SEGMENT = 16.0      # longest straight rppd segment; longer resistors are drawn as segments in series
+SEGMENT = 20.0      # longest straight resistor segment; longer resistors are drawn as segments in series
+SEGMENTS = {"XRreplica": 26.0, "XRshift_return": 70.0}  # fewer, longer segments where a resistor is long
 DEVICE_GAP = 2.2    # between devices of one group
 GROUP_GAP = 5.6     # between groups, wells of other nets 1.8 um apart at least
 ROW_GAP = 1.2       # between a row's top and its channel's first track
@@ -128,9 +129,9 @@ def pcell_list(netlist):
             else:
                 items.append({"name": f"dev_{instance}", "pcell": pcell,
                               "params": {"w": size(sizes["w"]), "l": size(sizes["l"]), "ng": str(fingers)}})
-        elif model == "rppd":
-            count = segments(sizes["l"])
-            items.append({"name": f"dev_{instance}", "pcell": "rppd",
+        elif model in ("rppd", "rhigh"):
+            count = segments(instance, sizes["l"])
+            items.append({"name": f"dev_{instance}", "pcell": model,
                           "params": {"w": size(sizes["w"]), "l": size(sizes["l"] / count), "b": "0"}})
         elif model == "cap_cmim":
             items.append({"name": f"dev_{instance}", "pcell": "cmim",
@@ -144,8 +145,10 @@ def pcell_list(netlist):
     return items
 
 
-def segments(length):
-    return max(1, int(-(-length // SEGMENT)))
+def segments(instance, length):
+    """An odd count, so that a resistor's two ends lie at opposite sides of its block."""
+    count = max(1, int(-(-length // SEGMENTS.get(instance, SEGMENT))))
+    return count if count % 2 else count + 1
 
 
 def make_cells(items):
@@ -254,7 +257,8 @@ class Drawing:
 
     # RESISTOR
     def resistor(self, cell_name, nets, x, y, count):
-        """count rppd segments lying along x, each 1 um right of the one below, joined end to end on Metal2."""
+        """count resistor segments lying along x, one above the other, joined end to end on Metal2;
+        count is odd, so the first end lies at the lower left and the last at the upper right."""
         cell = self.cells[cell_name]
         pads = shapes(cell, "Metal1")
         width = shapes(cell, "PolyRes")[0][1][0]
@@ -262,22 +266,19 @@ class Drawing:
         pitch = width + 1.6
         ends = []
         for index in range(count):
-            left, bottom = x + index * 1.0, y + index * pitch
-            # turned a quarter clockwise: the body runs from (left, bottom) to (left + length, bottom + width)
-            self.place(cell_name, left, bottom + width, rotation=-math.pi / 2)
-            low, high = [(left + (box[0][1] + box[1][1]) / 2, bottom + width / 2) for box in (pads[0], pads[-1])]
-            ends.append((low, high))
+            bottom = y + index * pitch
+            # turned a quarter clockwise: the body runs from (x, bottom) to (x + length, bottom + width)
+            self.place(cell_name, x, bottom + width, rotation=-math.pi / 2)
+            ends.append([(x + (box[0][1] + box[1][1]) / 2, bottom + width / 2) for box in (pads[0], pads[-1])])
         for index in range(count - 1):
             side = 1 if index % 2 == 0 else 0
             (x0, y0), (x1, y1) = ends[index][side], ends[index + 1][side]
             self.stack(x0, y0, 0, 1)
             self.stack(x1, y1, 0, 1)
-            self.rect("Metal2", x0 - WIRE / 2, y0, x0 + WIRE / 2, y1 + WIRE / 2)
-            self.rect("Metal2", x0 - WIRE / 2, y1 - WIRE / 2, x1 + WIRE / 2, y1 + WIRE / 2)
-        first, last = ends[0][0], ends[-1][1 if count % 2 else 0]
-        self.terminal(nets[0], *first, 0)
-        self.terminal(nets[1], *last, 0)
-        return x + (count - 1) * 1.0 + length + 1.0, y + (count - 1) * pitch + width + 0.6
+            self.rect("Metal2", x0 - WIRE / 2, y0, x1 + WIRE / 2, y1)
+        self.terminal(nets[0], *ends[0][0], 0)
+        self.terminal(nets[1], *ends[-1][1], 0)
+        return x + length + 1.0, y + (count - 1) * pitch + width + 0.6
 
     # CAPACITOR
     def capacitor(self, cell_name, nets, x, y):
@@ -311,29 +312,36 @@ class Drawing:
         self.terminal(net, x0 + 0.45, y + 0.5, 0)
 
 
-def row_layout(drawing, netlist, kind, groups, y, centre):
-    """Draws one row; returns its top edge."""
-    # widths by trial: draw nothing, measure from the cells
+KINDS = {"sg13_hv_nmos": "mos", "sg13_hv_pmos": "mos", "rppd": "resistor", "rhigh": "resistor", "cap_cmim": "cap"}
+
+
+def kind_of(netlist, name):
+    return "mos" if name == "dummy" else KINDS[netlist[name][0]]
+
+
+def row_layout(drawing, netlist, groups, y, centre):
+    """Draws one row from its list of groups and centre marks; returns its top edge."""
     def width(name):
+        """What the device takes along the row, its body first and then its pad."""
+        kind = kind_of(netlist, name)
         if name == "dummy" or name in PAIR:
-            cell = drawing.cells["unit_dummy"]
-            return shapes(cell, "Activ")[-1][1][0] + 0.75
-        model, _, sizes = netlist[name]
+            return shapes(drawing.cells["unit_dummy"], "Activ")[-1][1][0] + pad(name)
         cell = drawing.cells[f"dev_{name}"]
         if kind == "resistor":
-            count = segments(sizes["l"])
-            return (count - 1) * 1.0 + shapes(cell, "PolyRes")[0][1][1] + 1.0
+            return shapes(cell, "PolyRes")[0][1][1] + pad(name)
         if kind == "cap":
-            return shapes(cell, "MIM")[0][1][0] + 1.0
-        activ = max(shapes(cell, "Activ"), key=lambda box: box[1][0])
-        return activ[1][0] + 0.75
+            return shapes(cell, "MIM")[0][1][0] + pad(name)
+        return max(shapes(cell, "Activ"), key=lambda box: box[1][0])[1][0] + pad(name)
+
+    def pad(name):
+        return 0.75 if kind_of(netlist, name) == "mos" else 1.0
 
     def span(part):
         return sum(sum(width(name) for name in group) + DEVICE_GAP * (len(group) - 1) for group in part) + \
             GROUP_GAP * (len(part) - 1)
 
-    # The parts left and right of the centre part start at mirror places about x = centre, so that
-    # devices of equal size in them mirror each other's Activ.
+    # The parts left and right of the centre part start at mirror places about x = centre, and the right
+    # part is drawn as the mirror image of the left, so that a device on the left mirrors its twin.
     parts, part = [], []
     for group in groups:
         if group == "|":
@@ -344,21 +352,24 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
     parts.append(part)
     if len(parts) == 2:
         parts.insert(1, [])
-    pad = 0.75 if kind == "mos" else 1.0  # what each device's width holds right of its body
     if len(parts) == 1:
-        starts = [snap(centre - (span(parts[0]) - pad) / 2)]
+        starts = [snap(centre - (span(parts[0]) - pad(parts[0][-1][-1])) / 2)]
     elif len(parts) == 3:
-        middle = span(parts[1]) if parts[1] else pad
-        first = snap(centre - (middle - pad) / 2)
-        starts = [snap(first - GROUP_GAP + pad - span(parts[0])), first, snap(first + middle - pad + GROUP_GAP)]
+        middle, last = (span(parts[1]), pad(parts[1][-1][-1])) if parts[1] else (0.75, 0.75)
+        first = snap(centre - (middle - last) / 2)
+        left_end = first - GROUP_GAP  # where the left part's last body ends
+        starts = [snap(left_end + pad(parts[0][-1][-1]) - span(parts[0])) if parts[0] else None, first,
+                  snap(2 * centre - left_end) if parts[2] else None]
     else:
         raise SystemExit(f"a row has {len(parts) - 1} centre marks: none, one or two")
-    x_left = min(start for start, part in zip(starts, parts) if part)
-    x_right = max(start + span(part) for start, part in zip(starts, parts) if part)
     pair_done = {}
 
     def draw_group(group, x):
         """Draws one group from x; returns the place of the next group and the group's top."""
+        kinds = {kind_of(netlist, name) for name in group}
+        if len(kinds) != 1:
+            raise SystemExit(f"the group {group} mixes {sorted(kinds)}: one kind a group")
+        kind = kinds.pop()
         x0, top = x, y
         for name in group:
             if kind == "mos":
@@ -371,7 +382,7 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
                     right, up = drawing.mos(f"dev_{name}", netlist[name][1], x, y)
             elif kind == "resistor":
                 _, nets, sizes = netlist[name]
-                right, up = drawing.resistor(f"dev_{name}", nets[:2], x, y, segments(sizes["l"]))
+                right, up = drawing.resistor(f"dev_{name}", nets[:2], x, y, segments(name, sizes["l"]))
             else:
                 right, up = drawing.capacitor(f"dev_{name}", netlist[name][1], x, y)
             top = max(top, up)
@@ -391,22 +402,23 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
             else:
                 drawing.tap(body, x0 - 1.3, x1 + 0.2, y - 2.1, True)
                 drawing.rect("NWell", x0 - 2.0, y - 2.8, x1 + 0.9, top + 0.3)
+            drawing.rect("ThickGateOx", x0 - 2.3, y - 3.1, x1 + 1.2, top + 0.6)
         return snap(x1 + GROUP_GAP), top
 
     top = y
     for side, (start, part) in enumerate(zip(starts, parts)):
-        if side == 2 and len(parts) == 3 and part:
+        if not part:
+            continue
+        if side == 2:
             # the right part is drawn as the mirror image of its own mirror image on the left
             drawing.flip = snap(2 * centre)
-            start = snap(2 * centre - start - span(part) + pad)
+            start = snap(2 * centre - start - span(part) + pad(part[0][0]))
             part = [tuple(reversed(group)) for group in reversed(part)]
         x = start
         for group in part:
             x, up = draw_group(group, x)
             top = max(top, up)
         drawing.flip = None
-    if kind == "mos":
-        drawing.rect("ThickGateOx", x_left - 2.6, y - 3.1, x_right + 1.5, top + 0.6)
     for name in [n for n in PAIR if n != "dummy"]:
         if tuple(PAIR) in groups and pair_done.get(name) != int(netlist[name][2].get("ng", 1)):
             raise SystemExit(f"{name} has {int(netlist[name][2].get('ng', 1))} fingers, the pair's pattern {pair_done.get(name)}")
@@ -415,7 +427,7 @@ def row_layout(drawing, netlist, kind, groups, y, centre):
 
 def draw():
     netlist = devices()
-    placed = [name for _, groups in ROWS for group in groups if group != "|" for name in group if name != "dummy"]
+    placed = [name for groups in ROWS for group in groups if group != "|" for name in group if name != "dummy"]
     missing = sorted(set(netlist) - set(placed))
     unknown = sorted(set(placed) - set(netlist))
     if missing or unknown:
@@ -424,10 +436,10 @@ def draw():
     drawing = Drawing(library)
     channels = []
     y = 3.0
-    for index, (kind, groups) in enumerate(ROWS):
+    for index, groups in enumerate(ROWS):
         drawing.row = index
-        bottom = y + (3.2 if kind == "mos" else 0.0)
-        top = row_layout(drawing, netlist, kind, groups, bottom, 0.0)
+        mos = any(kind_of(netlist, name) == "mos" for group in groups if group != "|" for name in group)
+        top = row_layout(drawing, netlist, groups, y + (3.2 if mos else 0.0), 0.0)
         nets = []
         for net, *_ in [t for t in drawing.terminals if t[3] == index]:
             if net not in nets:
