@@ -105,12 +105,12 @@ Layout
 ------
 
 The core is drawn by a short script from the kit's PCells in hand-placed rows: the ohmic pair as a
-common-centroid row of single fingers (dummy, XM1, XM2, XM2, XM1, dummy), the branch 1 devices of the
-conveyor mirrored about the centre line by their branch 2 twins, every NMOS group beside its own
-substrate tie, every PMOS group in a well of its body's net. Each terminal rises on Metal4 to a Metal3
-track of its net above its row, and the tracks of one net join on a Metal5 spine at the edge on the
-side where most of its terminals lie.
-Long rppd resistors are drawn as straight segments of at most 16 um in series.
+common-centroid row of single fingers (dummy, XM1, XM2, XM2, XM1, dummy), every branch 1 device of the
+conveyor mirrored about the centre line by its branch 2 twin, every NMOS group beside its own substrate
+tie, every PMOS group in a well of its body's net, each degeneration resistor beside its mirror device.
+Each terminal rises on Metal4 to a Metal3 track of its net above its row, and the tracks of one net
+join on a Metal5 spine at the edge on the side where most of its terminals lie. Long resistors are
+drawn as an odd number of straight segments in series.
 
 - **Well tie enclosure in thick oxide.** The first wells held their n+ ties by 0.35 um, and the kit's
   deck asks 0.62 um inside ThickGateOx (NW.e1, 18 places). The wells now hold them by 0.7 um.
@@ -123,36 +123,40 @@ Long rppd resistors are drawn as straight segments of at most 16 um in series.
 - **Device probes on the extracted netlist.** Magic renumbers the devices of the extracted core, so the
   conveyor bench's probes of the Z-leg and fold devices void the whole run there, and the row
   conveyor_bandwidth gave no value at any corner. The core's own configuration runs the conveyor bench
-  less those probes, generated from it on each build and compared with the committed copy. The
-  Z-leg margin and the other device figures still need the schematic.
+  less those probes, generated from it on each build and compared with the committed copy. The Z-leg
+  margin and the other device figures still need the schematic.
 - **Follower peaking from the wire on D1 and D2.** With the follower loads (XMfd, XMfo) two rows below
-  their followers, the extracted core peaked by 2.9 dB at tt and 3.4 dB at ss_hot, against the 2 dB of
-  the row conveyor_stability, while the schematic with its estimated wire loads peaks by 1.2 and 1.6 dB.
-  Leaving out the wire capacitance of one net at a time showed the X2 follower's response peaking, and
-  the load diode's drain D2 as its most sensitive node (27 fF of wire, about 0.03 dB a femtofarad at
-  ss_hot). The estimated loads had none on D1 or D2. The follower loads now sit in the follower row,
-  beside their followers, so D1 and D2 stay within one channel, and the right side of each row is drawn
-  as the mirror image of the left, so that branch 2 nets are as short as branch 1's.
+  their followers, the extracted core of the first netlist peaked by 2.9 dB at tt and 3.4 dB at ss_hot,
+  against the 2 dB of the row conveyor_stability, while its schematic with the estimated wire loads
+  peaked by 1.2 and 1.6 dB. Leaving out the wire capacitance of one net at a time showed the X2
+  follower's response peaking, and the load diode's drain D2 as its most sensitive node (27 fF of wire,
+  about 0.03 dB a femtofarad at ss_hot). The estimated loads had none on D1 or D2. The follower loads
+  now sit in the follower row beside their followers, so D1 and D2 stay within one channel, and the
+  right side of each row is drawn as the mirror image of the left, so that branch 2 nets are as short
+  as branch 1's. That layout gave 1.5 dB at tt and 1.8 dB at ss_hot on the first netlist.
 - **Twins off the mirror axis.** The first rows were centred as a whole, so a branch 1 device and its
   branch 2 twin sat up to 0.4 um off mirror places when the two sides held different groups. The parts
   beside each row's centre part now start at mirror places about the centre line.
 
-The figures below come from ``signoff run signoff/dccii_core.toml`` on commit f8ddd93, from the
-extracted layout (capacitance only, the conveyor bench less its device probes).
+The figures below are of the netlist of commit 601a9dc (fast fold mirror, shifted cascode gates,
+mirror degeneration), from ``signoff run signoff/dccii_core.toml`` on commit b51aca8, on the extracted
+layout (capacitance only, the conveyor bench less its device probes).
 
-- Area 24,850 um2 (137.3 by 181.0 um), 1,288 fF of wiring capacitance in all.
-- The kit's KLayout deck finds no DRC error, and LVS matches the netlists uniquely (60 devices, 38 nets).
+- Area 35,678 um2 (161.0 by 221.6 um), 1,236 fF of wiring capacitance in all.
+- The kit's KLayout deck finds no DRC error, and LVS matches the netlists uniquely (68 devices, 44 nets).
 - The project's rule script finds every N+ area within 20 um of a substrate tie and no spacing fault
   beside wide lines.
+- The planted fault (one XM1 finger drawn on X2) fails LVS.
 
-=========  ========  ========  ===========  ============
-corner     gain      gain ZA   bandwidth    peaking
-=========  ========  ========  ===========  ============
-tt         0.9999    0.9977    176.7 MHz    2.18 dB
-ss_cold    0.9990    0.9969    188.6 MHz    1.65 dB
-ss_hot     0.9992    0.9966    162.2 MHz    2.68 dB
-ff_cold    0.9999    0.9981    186.4 MHz    1.47 dB
-=========  ========  ========  ===========  ============
+=========  ========  ========  ===========  ========  ========
+corner     gain      gain ZA   bandwidth    peaking   Zx
+=========  ========  ========  ===========  ========  ========
+tt         0.9991    0.9980    221.6 MHz    0.69 dB   11.1 ohm
+ss_cold    0.9979    0.9969    222.7 MHz    0.51 dB   10.1 ohm
+ss_hot     0.9977    0.9964    210.5 MHz    0.91 dB   16.6 ohm
+ff_cold    0.9990    0.9981    220.3 MHz    0.62 dB   8.5 ohm
+=========  ========  ========  ===========  ========  ========
 
-The gains are at 1 MHz, ZB and ZA per unit differential X current. The bandwidth row asks at least
-20 MHz.
+The gains are at 1 MHz, ZB and ZA per unit differential X current, and Zx is the impedance at X1 at
+2 MHz. The bandwidth row asks at least 20 MHz. The X impedance stays above the plan's 10 ohm at tt,
+ss_cold and ss_hot, as on the schematic.
