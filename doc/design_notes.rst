@@ -158,5 +158,7 @@ ff_cold    0.9990    0.9981    220.3 MHz    0.62 dB   8.5 ohm
 =========  ========  ========  ===========  ========  ========
 
 The gains are at 1 MHz, ZB and ZA per unit differential X current, and Zx is the impedance at X1 at
-2 MHz. The bandwidth row asks at least 20 MHz. The X impedance stays above the plan's 10 ohm at tt,
-ss_cold and ss_hot, as on the schematic.
+2 MHz. The bandwidth row asks at least 20 MHz. The same bench on the schematic, which no longer holds
+wire loads (``signoff sim signoff/dccii_core.toml conveyor --schematic`` at the four corners, same
+commit), gives 249 to 264 MHz, 0.66 to 1.21 dB of peaking, and an X impedance 0.2 to 0.4 ohm below the
+extracted one. The X impedance is above the plan's 10 ohm at tt, ss_cold and ss_hot.
