@@ -7,7 +7,7 @@ FILTER_BENCHES := tuning thd dynamic_range power function
 CORE_GDS := build/layout/dccii_core.gds
 CORE_LAYERS := Activ pSD NWell Metal1 Metal2 Metal3 Metal4 Metal5
 
-.PHONY: all tables layout drawn_bench picture main signoff test check $(BLOCK_BENCHES) $(FILTER_BENCHES)
+.PHONY: all tables layout picture main signoff test check $(BLOCK_BENCHES) $(FILTER_BENCHES)
 
 all: tables layout
 
@@ -19,11 +19,6 @@ tables:
 layout:
 	$(PYTHON) layout/dccii_core.py
 	$(PYTHON) layout/rules.py $(CORE_GDS) --require $(CORE_LAYERS)
-	$(PYTHON) layout/drawn_bench.py build/layout/conveyor_drawn.sp
-
-# the committed conveyor bench of the drawn core, which sign-off compares with the one just built
-drawn_bench:
-	$(PYTHON) layout/drawn_bench.py benches/conveyor_drawn.sp
 
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/layout_dccii_core.png
