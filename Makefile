@@ -3,8 +3,16 @@ CONFIG := signoff/tavdcc.toml
 PYTHON ?= python3
 BLOCK_BENCHES := conveyor pair_dc buffer_loop dac_dc cm_ref_dc bias_dc
 FILTER_BENCHES := tuning thd dynamic_range power function
+CORNERS := tt,ss_cold,ss_hot,ff_cold
+JOBS ?= 3
+RECORDS ?= build/records
+COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+CROSSINGS := crossings/tavdcc_crossings.toml
+CROSSING_BENCHES := conveyor buffer_loop pair_dc cm_ref_dc dac_dc bias_dc tuning
+CROSSING_CORNERS := ss_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
 .PHONY: all tables main signoff test check $(BLOCK_BENCHES) $(FILTER_BENCHES)
+.PHONY: codes codes_corners code31 code0 crossings records
 
 all: tables
 
@@ -28,3 +36,33 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: all signoff test
+
+# RECORDS
+# Each target keeps its runs under RECORDS and types its table out even when a run fails, then
+# exits with the runs' status, so a failure is recorded as well.
+codes:
+	signoff sim $(CONFIG) codes --corner $(CORNER) -j 1 --out $(RECORDS)/codes_$(CORNER); status=$$?; \
+	$(PYTHON) -m tavdcc.records codes $(COMMIT) $(RECORDS)/codes_$(CORNER) || exit 1; exit $$status
+
+codes_corners:
+	signoff sim $(CONFIG) codes --corner $(CORNERS) -j $(JOBS) --out $(RECORDS)/codes; status=$$?; \
+	$(PYTHON) -m tavdcc.records codes $(COMMIT) $(RECORDS)/codes > records/codes.md || exit 1; exit $$status
+
+code31:
+	signoff sim $(CONFIG) thd_code31 --corner tt,ff_cold -j $(JOBS) --out $(RECORDS)/code31; status=$$?; \
+	$(PYTHON) -m tavdcc.records code31 $(COMMIT) $(RECORDS)/code31 > records/code31.md || exit 1; exit $$status
+
+code0:
+	signoff sim records/tavdcc_records.toml tuning --corner ff_cold --samples 20 -j $(JOBS) --out $(RECORDS)/code0; \
+	status=$$?; $(PYTHON) -m tavdcc.records code0 $(COMMIT) $(RECORDS)/code0 > records/code0.md || exit 1; exit $$status
+
+# Fast and hot at low supply is ff_cold moved to 85 C and 3.0 V
+crossings:
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	  --out $(RECORDS)/crossings; first=$$?; \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_cold --at temp=85 --at vdd=3.0 --samples 0 -j $(JOBS) \
+	  --out $(RECORDS)/crossings_fast_hot_low; second=$$?; \
+	$(PYTHON) -m tavdcc.records crossings $(COMMIT) $(RECORDS)/crossings $(RECORDS)/crossings_fast_hot_low \
+	  > records/crossings.md || exit 1; [ $$first -eq 0 ] && [ $$second -eq 0 ]
+
+records: codes_corners code31 code0 crossings

@@ -6,6 +6,10 @@ wrong state and still report success. So a supply ramp (benches/startup.sp)
 is simulated first at the same corner and sample, its final node voltages
 become .nodeset lines, and the bench deck solves its operating point from
 there. A run whose log shows the transient fallback, an abort or an error fails.
+
+The start-up runs at mid code unless a bench is given another (--code N moves the
+bench deck's static code pins too). The code sweep (codes) starts every code
+from its own ramp in a folder of its own.
 """
 import os
 import re
@@ -16,6 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import codes
 from .figures import print_figures
 from .spectrum import MeasurementError, read_value
 
@@ -38,6 +43,11 @@ MEASURES = {"tuning": "tuning", "thd": "thd", "dynamic_range": "dr", "function":
 BEFORE = {"function": "function_f0"}
 # Decks run after a bench's own, from the settled state of each listed filter instance
 AFTER = {"function": ("function_forced", ("x1", "x2"))}
+# Codes of the DAC; the start-up and every bench run at mid code unless told otherwise
+CODES = range(32)
+MID_CODE = 16
+# A bench's static code pin, Vc4 to Vc0 between c4 to c0 and ground, at VDD or at zero
+CODE_PIN = re.compile(r"^Vc([0-4])\s+c([0-4])\s+0\s+(\{vdd\}|0)\s*$", re.IGNORECASE)
 
 
 def spiceinit(folder, pdk_root):
@@ -49,8 +59,43 @@ def spiceinit(folder, pdk_root):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(name, includes, folder):
-    """The bench deck with absolute includes and the given files after its title."""
+def check_code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+        raise MeasurementError(f"no DAC code {code!r}, the codes are 0 to 31")
+    return code
+
+
+def code_include(code, folder):
+    """code.inc, the code's bits as the parameters bit4 to bit0 that the start-up deck reads."""
+    check_code(code)
+    path = folder / "code.inc"
+    path.write_text("".join(f".param bit{bit} = {(code >> bit) & 1}\n" for bit in range(4, -1, -1)))
+    return path
+
+
+def set_code(lines, code):
+    """A bench deck's lines with its five static code pins moved to the given code.
+
+    Each pin source must stand once, as Vc4 c4 0 {vdd} or Vc4 c4 0 0, so a deck that sets
+    its code another way (the tuning deck alters it between analyses) is refused.
+    """
+    check_code(code)
+    found = []
+    moved = []
+    for line in lines:
+        match = CODE_PIN.match(line)
+        if match and match.group(1) == match.group(2):
+            bit = int(match.group(1))
+            found.append(bit)
+            line = f"Vc{bit} c{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}"
+        moved.append(line)
+    if sorted(found) != [0, 1, 2, 3, 4]:
+        raise MeasurementError(f"the deck's static code pins are {sorted(found)}, not one each of Vc4 to Vc0")
+    return moved
+
+
+def deck(name, includes, folder, code=None):
+    """The bench deck with absolute includes and the given files after its title, at a code if one is given."""
     source = BENCHES / f"{name}.sp"
     lines = source.read_text().splitlines()
     if not lines:
@@ -61,6 +106,8 @@ def deck(name, includes, folder):
         if match and not Path(match.group(1)).is_absolute():
             line = f".include {(BENCHES / match.group(1)).resolve()}"
         body.append(line)
+    if code is not None:
+        body = set_code(body, code)
     text = "\n".join([lines[0]] + [f".include {path}" for path in includes] + body) + "\n"
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -129,14 +176,23 @@ def figures(log_text):
     return found
 
 
-def run(bench, folder, header, netlist, pdk_root):
-    if bench not in MEASURES:
-        raise MeasurementError(f"no whole-filter bench {bench}")
-    spiceinit(folder, pdk_root)
-    includes = [header, netlist]
-    simulate(deck("startup", includes, folder), folder)
+def settle(folder, includes, code):
+    """The start-up ramp at a code, and its settled state as nodeset.inc."""
+    simulate(deck("startup", includes + [code_include(code, folder)], folder), folder)
     settled = folder / "nodeset.inc"
     settled.write_text("\n".join(nodesets(folder / "startup.txt")) + "\n")
+    return settled
+
+
+def run(bench, folder, header, netlist, pdk_root, code=None):
+    """A whole-filter bench from its settled state; with a code, the bench deck's static code pins move to it."""
+    if bench not in MEASURES:
+        raise MeasurementError(f"no whole-filter bench {bench}")
+    if code is not None and (bench in BEFORE or bench in AFTER):
+        raise MeasurementError(f"bench {bench} runs more than one deck and takes no code")
+    spiceinit(folder, pdk_root)
+    includes = [header, netlist]
+    settled = settle(folder, includes, MID_CODE if code is None else code)
     # The deck before writes the bench's frequency as BENCH_fin.txt, and the bench's decks read it as fin
     fin = folder / f"{bench}_fin.inc"
     if bench in BEFORE:
@@ -145,7 +201,7 @@ def run(bench, folder, header, netlist, pdk_root):
         fin.write_text(f".param fin = {frequency:.12g}\n")
         text = simulate(deck(bench, includes + [fin], folder), folder)
     else:
-        text = simulate(deck(bench, includes + [settled], folder), folder)
+        text = simulate(deck(bench, includes + [settled], folder, code), folder)
     if bench in AFTER:
         name, instances = AFTER[bench]
         each = folder / "nodeset_each.inc"
@@ -157,17 +213,53 @@ def run(bench, folder, header, netlist, pdk_root):
     return results
 
 
+def sweep_codes(folder, header, netlist, pdk_root):
+    """Centre frequency and Q at every code, each code from its own start-up ramp.
+
+    Each code runs in a folder of its own. A code that fails is named and the others still run,
+    so the figures of every code that converged are printed before the sweep fails.
+    """
+    results = {}
+    failed = {}
+    for code in CODES:
+        place = folder / f"code{code:02d}"
+        place.mkdir(exist_ok=True)
+        try:
+            spiceinit(place, pdk_root)
+            includes = [header, netlist]
+            settled = settle(place, includes, code)
+            (place / "startup.txt").unlink()
+            simulate(deck("code_ac", includes + [place / "code.inc", settled], place), place)
+            results.update(codes.measure(place, code))
+        except (MeasurementError, OSError, ValueError) as error:
+            failed[code] = str(error)
+    results["codes_failed"] = len(failed)
+    return results, failed
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m tavdcc.run BENCH", file=sys.stderr)
+    code = None
+    if len(argv) == 4 and argv[2] == "--code" and argv[3].isdigit():
+        code = int(argv[3])
+    elif len(argv) != 2:
+        print("usage: python3 -m tavdcc.run BENCH [--code N]", file=sys.stderr)
         return 2
     try:
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise MeasurementError(f"not set: {' '.join(missing)}")
-        results = run(argv[1], Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                      Path(os.environ["SIGNOFF_NETLIST"]), os.environ.get("PDK_ROOT", "/opt/pdk"))
+        where = (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                 Path(os.environ["SIGNOFF_NETLIST"]), os.environ.get("PDK_ROOT", "/opt/pdk"))
+        if argv[1] == "codes":
+            if code is not None:
+                raise MeasurementError("the code sweep takes no code")
+            results, failed = sweep_codes(*where)
+            print_figures(results)
+            for number, error in failed.items():
+                print(f"code {number} failed: {error}", file=sys.stderr)
+            return 1 if failed else 0
+        results = run(argv[1], *where, code=code)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -10,18 +10,25 @@ from .spectrum import MeasurementError, bandpass, read_wrdata
 BAND_TOP_HZ = 20e6
 
 
+def response(path):
+    """Centre frequency, Q and peak below BAND_TOP_HZ of one AC run of the output current, and the
+    feedthrough above it in dB against the peak."""
+    frequency, (current,) = read_wrdata(path, 1, complex_values=True)
+    magnitude = np.abs(current)
+    band = frequency <= BAND_TOP_HZ
+    if np.count_nonzero(~band) == 0:
+        raise MeasurementError(f"the sweep of {path.name} ends below {BAND_TOP_HZ / 1e6:g} MHz")
+    f0, q, peak = bandpass(frequency[band], magnitude[band])
+    return f0, q, peak, 20 * np.log10(magnitude[~band].max() / peak)
+
+
 def measure(folder):
     results = {}
     feedthrough = []
     for code, name in ((0, "min"), (16, "mid"), (31, "max")):
-        frequency, (current,) = read_wrdata(folder / f"tuning_{code}.txt", 1, complex_values=True)
-        magnitude = np.abs(current)
-        band = frequency <= BAND_TOP_HZ
-        if np.count_nonzero(~band) == 0:
-            raise MeasurementError(f"the sweep of code {code} ends below {BAND_TOP_HZ / 1e6:g} MHz")
-        f0, q, peak = bandpass(frequency[band], magnitude[band])
+        f0, q, peak, above = response(folder / f"tuning_{code}.txt")
         results[f"f0_{name}_mhz"] = f0 / 1e6
-        feedthrough.append(20 * np.log10(magnitude[~band].max() / peak))
+        feedthrough.append(above)
         if code == 16:
             results["q_mid"] = q
             results["peak_gm_mid_us"] = peak * 1e6

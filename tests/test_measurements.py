@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tavdcc import dr, function, thd, tuning
+from tavdcc import codes, dr, function, thd, tuning
 from tavdcc.spectrum import MeasurementError, bandpass, harmonic_dbc, harmonics, read_wrdata, rms_band, thd_db, tone
 
 
@@ -281,3 +281,19 @@ def test_read_wrdata_refuses_a_wrong_width(tmp_path):
         read_wrdata(tmp_path / "a.txt", 1)
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "missing.txt", 1)
+
+
+# CODE SWEEP
+@pytest.mark.parametrize("code, f0, q", [(3, 0.7e6, 0.9), (27, 6.2e6, 1.15)])
+def test_code_sweep_reads_its_code(tmp_path, code, f0, q):
+    frequency = np.logspace(np.log10(50e3), np.log10(50e6), 1201)
+    write_ac(tmp_path / "code_ac.txt", frequency, biquad(frequency, f0, q, 2e-4))
+    figures = codes.measure(tmp_path, code)
+    assert set(figures) == {f"f0_code{code:02d}_mhz", f"q_code{code:02d}"}
+    assert figures[f"f0_code{code:02d}_mhz"] == pytest.approx(f0 / 1e6, rel=2e-3)
+    assert figures[f"q_code{code:02d}"] == pytest.approx(q, rel=1e-2)
+
+
+def test_code_sweep_fails_on_a_missing_run(tmp_path):
+    with pytest.raises(MeasurementError):
+        codes.measure(tmp_path, 15)

@@ -79,3 +79,48 @@ def test_main_fails_without_its_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert run.main(["run", "tuning"]) == 1
     assert run.main(["run"]) == 2
+
+
+# CODES
+def test_code_include_sets_each_bit(tmp_path):
+    text = run.code_include(6, tmp_path).read_text().split("\n")
+    assert text[:5] == [".param bit4 = 0", ".param bit3 = 0", ".param bit2 = 1", ".param bit1 = 1", ".param bit0 = 0"]
+    text = run.code_include(24, tmp_path).read_text().split("\n")
+    assert text[:5] == [".param bit4 = 1", ".param bit3 = 1", ".param bit2 = 0", ".param bit1 = 0", ".param bit0 = 0"]
+
+
+@pytest.mark.parametrize("code", [-1, 32, "15", 15.0, True])
+def test_codes_outside_the_dac_are_refused(tmp_path, code):
+    with pytest.raises(MeasurementError):
+        run.code_include(code, tmp_path)
+
+
+STATIC_PINS = ["Vc4 c4 0 {vdd}", "Vc3 c3 0 0", "Vc2 c2 0 0", "Vc1 c1 0 0", "Vc0 c0 0 0", "X1 vdd iref c4 c3 c2 c1 c0"]
+
+
+def test_set_code_moves_each_static_pin():
+    assert run.set_code(STATIC_PINS, 1)[:5] == ["Vc4 c4 0 0", "Vc3 c3 0 0", "Vc2 c2 0 0", "Vc1 c1 0 0", "Vc0 c0 0 {vdd}"]
+    assert run.set_code(STATIC_PINS, 18)[:5] == ["Vc4 c4 0 {vdd}", "Vc3 c3 0 0", "Vc2 c2 0 0", "Vc1 c1 0 {vdd}", "Vc0 c0 0 0"]
+    assert run.set_code(STATIC_PINS, 31)[5] == STATIC_PINS[5]
+
+
+@pytest.mark.parametrize("lines", [STATIC_PINS[1:], STATIC_PINS + ["Vc0 c0 0 0"], ["Ec4 c4 0 high 0 1"] + STATIC_PINS[1:]])
+def test_set_code_refuses_a_deck_without_five_static_pins(lines):
+    with pytest.raises(MeasurementError):
+        run.set_code(lines, 31)
+
+
+def test_deck_at_a_code(tmp_path):
+    lines = run.deck("thd", [], tmp_path, code=31).read_text().splitlines()
+    assert "Vc4 c4 0 {vdd}" in lines and "Vc0 c0 0 {vdd}" in lines
+    # The tuning deck alters its code between analyses, so it takes none
+    with pytest.raises(MeasurementError):
+        run.deck("tuning", [], tmp_path, code=31)
+
+
+def test_main_refuses_a_garbled_code(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert run.main(["run", "thd", "--code", "x"]) == 2
+    assert run.main(["run", "thd", "--code", "31"]) == 1
+    assert run.main(["run", "thd", "--code"]) == 2
