@@ -100,3 +100,29 @@ Linearity and noise
 - **Large-signal collapse.** At 0.4 V peak differential the output at f0 falls from 46 to 32 uA with
   -11.5 dB of THD, and at 0.6 V to 10 uA. The dynamic_range measure first sorted its steps by output
   amplitude and so took the collapsed step for a small one. It now takes the steps in input order.
+
+Records and crossings
+---------------------
+
+The records below are make targets that CI does not run. Their tables are typed out by
+``tavdcc/records.py`` into ``records/``, each naming its bench and the commit it ran on, and every figure
+is from the schematic.
+
+- **Start-up ramp stopping at ff_cold.** A sweep of all 32 codes at ff_cold found no operating point at
+  code 15. The start-up ramp there stopped at 3.73 us, with 1.34 V of supply, with 'timestep too small'
+  at IREF. ngspice's debug output shows that the solution at that step is NaN, and that IREF is named
+  only because it is the first node after VDD that ngspice checks. The reference is not the cause. Over
+  the 32 codes at ff_cold the ramp with steps of up to 20 ns stopped at four codes (15, 21, 26 and 27),
+  each between 3.63 and 3.97 us (1.31 to 1.43 V of supply), where the DAC buffers and the X stages turn
+  on. Without the bench's 10 Mohm reference source impedance three codes stopped, and with 0.15 pF more
+  at IREF one. Which code stops is chance, since a one-line change of the deck moves the failure. With steps
+  of at most 10 ns no code stopped at ff_cold, nor at 5 ns, so the start-up deck now takes 10 ns steps,
+  which costs about 6 s a ramp. The code sweep then found every operating point at every corner (below).
+  The variant with more IX in one conveyor stopped the same way, which fits the same cause.
+- **Newton from a neighbouring code.** Code 16's settled state given as nodesets at code 15 (all five
+  bits change) failed through gmin and source stepping, with a singular matrix at the string top and the
+  zero resistor of the VG1 buffer far outside its model's range, because every tree switch, the tap and
+  the buffers start at the other code. The code sweep therefore starts each code from its own ramp.
+- **Power bench ramp.** The power bench ramps from zero in a deck of its own with 20 ns steps, so it
+  carries the same hazard. It runs only at tt and mid code, where it has converged so far, and 10 ns
+  steps are the change proposed for it as well.
