@@ -110,14 +110,15 @@ is from the schematic.
 
 - **Start-up ramp stopping at ff_cold.** A sweep of all 32 codes at ff_cold found no operating point at
   code 15. The start-up ramp there stopped at 3.73 us, with 1.34 V of supply, with 'timestep too small'
-  at IREF. ngspice's debug output shows that the solution at that step is NaN, and that IREF is named
-  only because it is the first node after VDD that ngspice checks. The reference is not the cause. Over
-  the 32 codes at ff_cold the ramp with steps of up to 20 ns stopped at four codes (15, 21, 26 and 27),
-  each between 3.63 and 3.97 us (1.31 to 1.43 V of supply), where the DAC buffers and the X stages turn
-  on. Without the bench's 10 Mohm reference source impedance three codes stopped, and with 0.15 pF more
-  at IREF one. Which code stops is chance, since a one-line change of the deck moves the failure. With steps
-  of at most 10 ns no code stopped at ff_cold, nor at 5 ns, so the start-up deck now takes 10 ns steps,
-  which costs about 6 s a ramp. The code sweep then found every operating point at every corner (below).
+  at IREF. ngspice's debug output shows that the solution at that step is NaN, and IREF is named only
+  because it is the first node after VDD that ngspice checks. With the bench's lines in another order
+  the same runs stop at the same instants and the input pin is named instead. The reference is not the
+  cause. Over the 32 codes at ff_cold the ramp with steps of up to 20 ns stopped at four codes (15, 21,
+  26 and 27), each between 3.63 and 3.97 us (1.31 to 1.43 V of supply), where the DAC buffers and the X
+  stages turn on. Without the bench's 10 Mohm reference source impedance three codes stopped, and with
+  0.15 pF more at IREF one. Which code stops is chance, since a one-line change of the deck moves the
+  failure. With steps of at most 10 ns no code stopped at ff_cold, nor at 5 ns (the start-up deck alone,
+  32 codes each), so the start-up deck now takes 10 ns steps, which costs about 6 s a ramp. The code sweep then found every operating point at every corner (below).
   The variant with more IX in one conveyor stopped the same way, which fits the same cause.
 - **Newton from a neighbouring code.** Code 16's settled state given as nodesets at code 15 (all five
   bits change) failed through gmin and source stepping, with a singular matrix at the string top and the
@@ -126,3 +127,34 @@ is from the schematic.
 - **Power bench ramp.** The power bench ramps from zero in a deck of its own with 20 ns steps, so it
   carries the same hazard. It runs only at tt and mid code, where it has converged so far, and 10 ns
   steps are the change proposed for it as well.
+- **Code sweep.** With each code from its own ramp, f0 rises with every code at all four corners (bench
+  codes, ``make codes_corners``, commit f116d04): 0.376 to 3.66 MHz at tt, 0.408 to 4.14 MHz at
+  ss_cold, 0.222 to 2.14 MHz at ss_hot and 0.688 to 7.10 MHz at ff_cold. The first step is 28% at every
+  corner and the last 2.9%, since the steps are equal in VG1 - VG2. Q rises with the code from 0.91 to
+  1.04. The band from 0.8 to 1.8 MHz takes codes 5 to 13 at tt but codes 10 to 25 at ss_hot and codes 1
+  to 5 at ff_cold.
+- **Code 31 at 0.5 Vpp.** At the top code (bench thd_code31, ``make code31``, commit deb64d4) the least
+  sense current is 22.7 uA at tt and 43.1 uA at ff_cold, so IX follows the code as it should and the X
+  stages do not cut off. THD is -44.2 dB at tt (f0 3.66 MHz, 83 uA peak out) and -37.6 dB at ff_cold
+  (7.10 MHz, 151 uA), and the least stack margin is -0.032 and -0.003 V, from the Z-leg PMOS copies in
+  triode, as at mid code.
+- **f0 at code 0 over the mismatch samples.** At ff_cold (tuning bench, 20 fixed-seed samples, ``make
+  code0``, commit deb64d4) f0 at code 0 has a mean of 0.666 MHz and a sigma of 0.097 MHz (14.5%), against
+  0.688 MHz without mismatch. The worst sample gives 0.790 MHz against the specification's 0.8 MHz, so
+  the row holds in every sample, but a normal fit puts about 8% of parts above it. The buffers are not
+  the cause, since VG1 - VG2 at mid code spreads only 1.7 mV sigma over the same samples. f0 at mid code
+  follows f0 at code 0 (correlation 0.94) with a quarter of its relative spread, which is how an offset in
+  the pairs' effective gate difference behaves. At code 0 each pair device conducts about ten times G,
+  so the mismatch between the two devices of a pair, and between its conveyor's X1 and X2 copies, acts
+  about ten times over on G. Larger pair devices, or a code 0 tap about one sigma lower, would buy the
+  margin; neither is in this change.
+- **Crossings.** The block benches and the tuning bench ran once at the crossings (``make crossings``,
+  commit fa5bfc4): ss devices with bcs passives at 3.0 V, -40 and 85 C, ff devices with wcs passives at
+  3.6 V and -40 C and at 3.0 V and 85 C, ff_cold moved to 85 C and 3.0 V, and ss_cold. Every block
+  works at every crossing. Three rows miss there. x_impedance reaches 14.3 to 15.1 ohm at the three hot
+  crossings and window_bottom -0.102 V with ss devices and bcs passives, cold; both are pending at the
+  corners with the same causes, and their fixes are in the conveyor and cm_ref. pair_r_ratio reaches
+  3.003 with ff devices at 85 C and 3.0 V, because the pair_dc bench centres its channels at 0.90 V
+  there while cm_ref gives 1.19 V, so the bench overstates r. Tuning holds everywhere, with 0.249 to
+  2.50 MHz with ff devices, wcs passives, 85 C and 3.0 V, the narrowest span seen. Above the band the
+  response comes within 0.4 to 1.0 dB of the band peak at the hot crossings (``feedthrough_db``).

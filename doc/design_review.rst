@@ -56,7 +56,7 @@ them come from the schematic (no block is drawn yet), from the run of ``.ci/run`
      - The tuning span was 3.3, not 2.5, so f0 at code 0 reached 0.80 MHz at ff_cold.
      - major
      - DAC ratio of 9.5 (code 0 at 0.0158 VDD), pair W/L chosen to balance the two ends.
-     - tuning at ff_cold and ss_hot. At tt f0 runs from 0.376 MHz (code 0) to 3.66 MHz (code 31). At ff_cold it runs from 0.688 to 7.10 MHz and at ss_hot from 0.222 to 2.14 MHz, against 0.8 and 1.8 MHz.
+     - tuning at ff_cold and ss_hot. At tt f0 runs from 0.376 MHz (code 0) to 3.66 MHz (code 31). At ff_cold it runs from 0.688 to 7.10 MHz and at ss_hot from 0.222 to 2.14 MHz, against 0.8 and 1.8 MHz. The code sweep (bench codes at the four corners, ``make codes_corners``, commit f116d04) finds f0 rising with every code at every corner, from 0.408 to 4.14 MHz at ss_cold as well, with Q from 0.91 to 1.04. At the crossings the tuning bench gives 0.249 to 2.50 MHz with ff devices, wcs passives, 85 C and 3.0 V, and 0.501 to 5.09 MHz with ss devices, bcs passives and -40 C (C3).
    * - R9
      - The X impedance lags each device's current, so Q reached 1.26 to 1.34 at ff_cold.
      - major
@@ -81,17 +81,17 @@ them come from the schematic (no block is drawn yet), from the run of ``.ci/run`
      - The body effect between VTOP and VCMO makes r about 3, not 2.5, so the noise rose to 25 nA.
      - major
      - Noise and IX recomputed with r about 3. DR recorded as the tightest row.
-     - pair_dc bench prints g1, g2 and r at every corner. r = g1/g2 is 2.06 at tt.
+     - pair_dc bench prints g1, g2 and r at every corner, and r = g2/G is held to at most 3 (own row pair_r_ratio). r is 2.06 at tt, 1.95 at ss_cold, 2.63 at ss_hot and 1.55 at ff_cold (signoff sim of pair_dc at the four corners, commit fa5bfc4). It reaches 3.003 with ff devices at 85 C and 3.0 V (C4).
    * - R14
      - At code 31 the peak channel current exceeded a K-only IX, so the X stages cut off at the top code.
      - major
      - IX from a replica with its gate at VG1 and the half-window across its channel.
-     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. sense_min_ua as for R1. The large-signal run at code 31 is not run yet and is on the pending list. At mid code the output collapses at 0.4 V peak differential (design notes).
+     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. sense_min_ua as for R1. At code 31 and 0.5 Vpp at f0 (bench thd_code31, ``make code31``, commit deb64d4) the least sense current is 22.7 uA at tt (f0 3.66 MHz) and 43.1 uA at ff_cold (7.10 MHz), so the X stages do not cut off at the top code. THD there is -44.2 dB at tt and -37.6 dB at ff_cold, and the least stack margin -0.032 and -0.003 V, from the Z-leg PMOS copies in triode as at mid code (stack_headroom, pending). At mid code the output collapses at 0.4 V peak differential (design notes).
    * - R15
      - Two buffers at 3 mV offset sigma move f0 at code 0 by 7.5% at 3.6 V.
      - minor
      - Each buffer's offset is budgeted at 1.9 mV sigma.
-     - Tuning at ff_cold, code 0, over 20 seeds. Not run yet, on the pending list. The buffer offset sigma of the first cut is 1.27 mV from a quick mismatch run outside the benches.
+     - Tuning at ff_cold, code 0, over 20 seeds (tuning bench, ``make code0``, commit deb64d4). f0 at code 0 is 0.688 MHz without mismatch. Over the 20 samples its mean is 0.666 MHz and its sigma 0.097 MHz (14.5%), and the worst sample gives 0.790 MHz against 0.8 MHz, so tuning_low holds in every sample. VG1 - VG2 at mid code spreads only 1.7 mV sigma over the same samples, so the buffers keep to their budget and the spread comes from elsewhere (C2). The buffer offset sigma of the first cut is 1.27 mV from a quick mismatch run outside the benches.
    * - S1
      - With V1 and V2 near VDD (late IREF, or the end of an overload) both X stages are cut off and the loop can stay dead.
      - major
@@ -107,3 +107,23 @@ them come from the schematic (no block is drawn yet), from the run of ``.ci/run`
      - major
      - The half-window is 3/16 of VDD - VTOP, from a ratio of equal rhigh units that an amplifier hangs from VTOP, and the IX replica sees the same voltage across its channel. VBOT stays a headroom check (own row window_bottom).
      - Fixed. At tt the half-window is 0.318 V, IX is 32 uA per pin and the filter draws 6.02 mW against 7.2 mW. At ss_cold, ss_hot and ff_cold the half-window is 0.316, 0.298 and 0.337 V and IX is 38.5, 20.3 and 53.5 uA per pin. IX over the peak channel current is 1.15 to 1.18 at every corner.
+   * - C1
+     - ff_cold, code sweep: the start-up ramp at code 15 stopped near 1.4 V of supply with 'timestep too small' at IREF, and Newton from code 16's settled state failed through gmin and source stepping, so no sweep covered every code.
+     - major
+     - The solution at that step is NaN. IREF is named only because it is the first node that ngspice checks, and with the nodes numbered in another order the same runs stop at the same instant at the input pin. With 20 ns steps 4 of 32 codes stopped at ff_cold, 3 without the 10 Mohm reference impedance. The start-up ramp now takes steps of at most 10 ns, and the sweep starts each code from its own ramp (design notes, Records and crossings).
+     - Fixed. Bench codes at the four corners (``make codes_corners``, commit f116d04): 0 of 32 codes failed at each corner. With 10 ns and with 5 ns steps no code stopped at ff_cold (start-up deck alone).
+   * - C2
+     - ff_cold, code 0, 20 fixed-seed samples: f0 spreads with a sigma of 14.5%, twice what R15 allowed for the buffers, and the worst sample comes within 1.3% of the 0.8 MHz limit. A normal fit puts about 8% of parts above it.
+     - major
+     - None yet. At code 0 each pair device conducts about ten times G, so the mismatch between the two devices of a pair and between the X1 and X2 copies of its conveyor acts about ten times over on G, as an offset in the effective gate difference. Larger pair devices, or a code 0 tap about one sigma lower, are the candidates.
+     - Tuning bench at ff_cold over 20 samples (``make code0``, commit deb64d4): worst 0.790 MHz, mean 0.666 MHz. f0 at mid code follows f0 at code 0 with a correlation of 0.94.
+   * - C3
+     - Crossings: ss devices with bcs passives at -40 and 85 C, ff devices with wcs passives at 3.6 V and -40 C and at 3.0 V and 85 C, ff devices at 85 C and 3.0 V, and ss_cold. The X impedance is 14.3 to 15.1 ohm at the three hot crossings and the window bottom -0.102 V with ss devices and bcs passives, cold.
+     - major
+     - None here. Both are the pending rows x_impedance and window_bottom, with their causes unchanged by the crossings. Every block works at every crossing, and every other row of the block benches and the tuning bench is met there.
+     - Block benches and tuning at each crossing (``make crossings``, commit fa5bfc4), table in the records.
+   * - C4
+     - ff devices at 85 C and 3.0 V, with either passive corner: r of the pair is 3.003 against the own row's 3.
+     - minor
+     - None. The pair_dc bench centres its channels at 0.833 VDD - 1.6 V (0.90 V at 3.0 V), while cm_ref gives 1.19 V at that crossing, and r falls as the channel voltage rises, so the bench overstates r there. A pair bench on cm_ref's own VCMO would settle it.
+     - pair_dc at the crossings (``make crossings``, commit fa5bfc4). At the four corners pair_r_ratio is met (1.55 to 2.63).

@@ -54,14 +54,18 @@ def spread(values):
     return float(values.mean()), float(values.std(ddof=1)), float(values.max())
 
 
-def rows(config):
-    """Every [[spec]] row of a configuration and of the files it includes."""
+def entries(config, key):
+    """Every entry of a list key ([[spec]], [[corner]]) of a configuration and of the files it includes."""
     data = tomllib.loads(Path(config).read_text())
     include = data.get("include", [])
     found = []
     for name in [include] if isinstance(include, str) else include:
-        found += rows(ROOT / name)
-    return found + data.get("spec", [])
+        found += entries(ROOT / name, key)
+    return found + data.get(key, [])
+
+
+def rows(config):
+    return entries(config, "spec")
 
 
 def missed(bench, values, config):
@@ -145,7 +149,11 @@ def code0(commit, folder):
 def crossings(commit, *folders):
     config = ROOT / "crossings" / "tavdcc_crossings.toml"
     lines = heading("the block benches and the tuning bench at the crossings", commit)
-    lines += ["| bench | crossing | figures | rows missed |", "| --- | --- | --- | --- |"]
+    for corner in entries(config, "corner"):
+        passives = f", {corner['res']} passives" if "res" in corner else ""
+        lines.append(f"- {corner['name']}: {corner['process']} devices{passives}, {corner['vdd']:g} V, {corner['temp']:g} C.")
+    lines += ["- A name with temp and vdd is that corner moved to them by `--at`.", "",
+              "| bench | crossing | figures | rows missed |", "| --- | --- | --- | --- |"]
     for bench, shown in SHOWN.items():
         for folder in folders:
             for where, values in runs(folder, bench).items():
