@@ -124,3 +124,30 @@ def test_main_refuses_a_garbled_code(monkeypatch):
     assert run.main(["run", "thd", "--code", "x"]) == 2
     assert run.main(["run", "thd", "--code", "31"]) == 1
     assert run.main(["run", "thd", "--code"]) == 2
+
+
+def test_code_sweep_names_a_failed_code_and_keeps_the_others(tmp_path, monkeypatch):
+    frequency = np.logspace(np.log10(50e3), np.log10(50e6), 601)
+
+    def simulate(path, folder):
+        code = int(folder.name[4:])
+        if path.stem == "startup":
+            if code == 4:
+                raise MeasurementError("'Timestep too small' in startup.log")
+            write_startup(folder / "startup.txt")
+        else:
+            s = 1j * frequency / (1e6 * (code + 1))
+            response = 1e-4 * s / (s * s + s + 1)
+            np.savetxt(folder / "code_ac.txt", np.column_stack((frequency, response.real, response.imag)))
+        return ""
+
+    monkeypatch.setattr(run, "CODES", [3, 4])
+    monkeypatch.setattr(run, "spiceinit", lambda folder, pdk_root: None)
+    monkeypatch.setattr(run, "simulate", simulate)
+    results, failed = run.sweep_codes(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "/nokit")
+    assert list(failed) == [4] and "Timestep" in failed[4]
+    assert results["f0_code03_mhz"] == pytest.approx(4.0, rel=2e-3)
+    assert "f0_code04_mhz" not in results and results["codes_failed"] == 1
+    # The start-up's node file is removed once its nodesets are written, the code's own include kept
+    assert not (tmp_path / "code03" / "startup.txt").exists()
+    assert (tmp_path / "code03" / "code.inc").read_text().startswith(".param bit4 = 0")
