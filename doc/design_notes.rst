@@ -115,8 +115,8 @@ is from the schematic.
   the same runs stop at the same instants and the input pin is named instead. The reference is not the
   cause. Over the 32 codes at ff_cold the ramp with steps of up to 20 ns stopped at four codes (15, 21,
   26 and 27), each between 3.63 and 3.97 us (1.31 to 1.43 V of supply), where the DAC buffers and the X
-  stages turn on. Without the bench's 10 Mohm reference source impedance three codes stopped, and with
-  0.15 pF more at IREF one. Which code stops is chance, since a one-line change of the deck moves the
+  stages turn on. Without the bench's 10 Mohm reference source impedance three codes stopped, with a
+  plain diode in place of the self-cascode reference two, and with 0.15 pF more at IREF one. Which code stops is chance, since a one-line change of the deck moves the
   failure. With steps of at most 10 ns no code stopped at ff_cold, nor at 5 ns (the start-up deck alone,
   32 codes each), so the start-up deck now takes 10 ns steps, which costs about 6 s a ramp. The code sweep then found every operating point at every corner (below).
   The variant with more IX in one conveyor stopped the same way, which fits the same cause.

@@ -110,7 +110,7 @@ them come from the schematic (no block is drawn yet), from the run of ``.ci/run`
    * - C1
      - ff_cold, code sweep: the start-up ramp at code 15 stopped near 1.4 V of supply with 'timestep too small' at IREF, and Newton from code 16's settled state failed through gmin and source stepping, so no sweep covered every code.
      - major
-     - The solution at that step is NaN. IREF is named only because it is the first node that ngspice checks, and with the nodes numbered in another order the same runs stop at the same instant at the input pin. With 20 ns steps 4 of 32 codes stopped at ff_cold, 3 without the 10 Mohm reference impedance. The start-up ramp now takes steps of at most 10 ns, and the sweep starts each code from its own ramp (design notes, Records and crossings).
+     - The solution at that step is NaN. IREF is named only because it is the first node that ngspice checks, and with the nodes numbered in another order the same runs stop at the same instant at the input pin. With 20 ns steps 4 of 32 codes stopped at ff_cold, 3 without the 10 Mohm reference impedance and 2 with a plain reference diode. The start-up ramp now takes steps of at most 10 ns, and the sweep starts each code from its own ramp (design notes, Records and crossings).
      - Fixed. Bench codes at the four corners (``make codes_corners``, commit f116d04): 0 of 32 codes failed at each corner. With 10 ns and with 5 ns steps no code stopped at ff_cold (start-up deck alone).
    * - C2
      - ff_cold, code 0, 20 fixed-seed samples: f0 spreads with a sigma of 14.5%, twice what R15 allowed for the buffers, and the worst sample comes within 1.3% of the 0.8 MHz limit. A normal fit puts about 8% of parts above it.
