@@ -20,8 +20,9 @@ XL load mid 0 rppd w=2u l=15.4u
 
 .control
 save i(vdd) v(vdd) i(vs) v(cm) v(x1.x1.v1) v(x1.x1.v2)
-* From all nodes at zero, so no operating point is solved
-tran 20n 40u 0 20n uic
+* From all nodes at zero, so no operating point is solved. Steps of 20 ns turned
+* to NaN near 1.4 V of supply at some codes, as in the start-up ramp.
+tran 10n 40u 0 10n uic
 meas tran supply avg i(vdd) from=30u to=40u
 meas tran level avg v(vdd) from=30u to=40u
 meas tran offset avg i(vs) from=30u to=40u
