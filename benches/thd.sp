@@ -26,6 +26,9 @@ Vsn sn 0 dc 0 ac 0.5 180 sin(0 -0.125 1meg)
 
 .control
 save i(vs) v(x1.x1.vg1) v(x1.x1.vg2) v(x1.x1.xa1) v(x1.x1.xa2) v(x1.x1.xb1) v(x1.x1.xb2)
+save v(x1.inp) v(x1.inn) v(x1.x1.v1) v(x1.x1.v2) v(out) v(cm) v(sp)
+save @n.x1.x1.xcm.xmoac.nsg13_hv_nmos[ids] @n.x1.x1.xcm.xmobc.nsg13_hv_nmos[ids]
+save @n.x1.x1.xbias.xmat.nsg13_hv_nmos[ids] @n.x1.x1.xbias.xmbt.nsg13_hv_nmos[ids]
 
 * PROBES
 * X stage and Z legs of both conveyors, for vds - vdsat and the sense currents
@@ -68,23 +71,54 @@ wrdata thd_tran.txt i(vs)
 let gates = v(x1.x1.vg1) - v(x1.x1.vg2)
 wrdata thd_gates.txt gates
 
+* OPERATING STATE FOR THE SHORT CONVEYOR BENCH
+* Source, pins, loop nodes, gates, and the IX and IB currents of conveyors A and B
+let ix_a = @n.x1.x1.xcm.xmoac.nsg13_hv_nmos[ids]
+let ix_b = @n.x1.x1.xcm.xmobc.nsg13_hv_nmos[ids]
+let ib_a = @n.x1.x1.xbias.xmat.nsg13_hv_nmos[ids]
+let ib_b = @n.x1.x1.xbias.xmbt.nsg13_hv_nmos[ids]
+let out_current = i(vs)
+set wr_singlescale
+set wr_vecnames
+wrdata thd_nodes.txt v(sp) v(x1.inp) v(x1.inn) v(x1.x1.v1) v(x1.x1.v2) v(out) v(cm) v(x1.x1.vg1) v(x1.x1.vg2) ix_a ix_b ib_a ib_b out_current
+unset wr_singlescale
+unset wr_vecnames
+
 * HEADROOM
-* Least vds - vdsat over the kept periods, PMOS by magnitude
+* Least vds - vdsat over the kept periods, PMOS by magnitude, with the device and instant
 let worst = 10
+set worst_device = none
 foreach conveyor xa xb
   foreach device xmsense1 xminput1 xmsense2 xminput2 xmcza xmccza xmczb xmcczb
-    let margin = vecmin(@n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vds] - @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vdss])
-    if margin < worst
-      let worst = margin
+    let margin = @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vds] - @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vdss]
+    let least_margin = vecmin(margin)
+    echo "headroom {$conveyor}.{$device} $&least_margin"
+    if least_margin < worst
+      let worst = least_margin
+      let worst_margin = margin
+      set worst_device = "{$conveyor}.{$device}"
     end
   end
   foreach device xmix1 xmix2 xmpza xmpcza xmpzb xmpczb
-    let margin = vecmin(abs(@n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vds]) - abs(@n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vdss]))
-    if margin < worst
-      let worst = margin
+    let margin = abs(@n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vds]) - abs(@n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vdss])
+    let least_margin = vecmin(margin)
+    echo "headroom {$conveyor}.{$device} $&least_margin"
+    if least_margin < worst
+      let worst = least_margin
+      let worst_margin = margin
+      set worst_device = "{$conveyor}.{$device}"
     end
   end
 end
+let k = 0
+let worst_time = -1
+while k < length(worst_margin)
+  if worst_margin[k] = worst
+    let worst_time = time[k]
+  end
+  let k = k + 1
+end
+echo "headroom worst $worst_device at $&worst_time s"
 echo "margin_min_v = $&worst"
 
 * SENSE CURRENTS

@@ -5,6 +5,9 @@
 * the triode edge, so the copies hold down to 0.6 V with no cascode bias branch.
 XMrt IREF IREF rmid VSS sg13_hv_nmos w=40u l=1u ng=5 $ five upper units
 XMrb rmid IREF VSS VSS sg13_hv_nmos w=10u l=3u ng=5 $ five lower units
+* The supply and reference ramp at start-up stopped with 'timestep too small' at
+* IREF, whose only capacitance was its wire load. 1 pF lets it rise smoothly.
+XCref IREF VSS cap_cmim w=26u l=26u $ 1 pF
 
 * CONVEYOR BIAS
 XMat IB_A IREF amid VSS sg13_hv_nmos w=16u l=1u ng=2 $ 20 uA, two units
