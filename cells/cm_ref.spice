@@ -54,9 +54,10 @@ XMs sensebot gate VSS VSS sg13_hv_nmos w=8u l=4u ng=4 $ 4 units
 XMsc sense cascode sensebot VSS sg13_hv_nmos w=8u l=1u ng=4 $ 4 units
 
 * IX OUTPUTS
-* 9 units each, 2.25 times the sense current, which also carries the divider
-XMoa outa gate VSS VSS sg13_hv_nmos w=18u l=4u ng=9 $ 9 units
-XMoac IX_A cascode outa VSS sg13_hv_nmos w=18u l=1u ng=9 $ 9 units
+* 2.75 and 2.25 times the sense current, which also carries the divider. Pair A's
+* gates sit above the replica's, so its branch currents and its IX are larger.
+XMoa outa gate VSS VSS sg13_hv_nmos w=22u l=4u ng=11 $ 11 units
+XMoac IX_A cascode outa VSS sg13_hv_nmos w=22u l=1u ng=11 $ 11 units
 XMob outb gate VSS VSS sg13_hv_nmos w=18u l=4u ng=9 $ 9 units
 XMobc IX_B cascode outb VSS sg13_hv_nmos w=18u l=1u ng=9 $ 9 units
 

@@ -6,12 +6,12 @@ Xbias IREF IB_A IB_B IB_DAC1 IB_DAC2 IB_CM VDD VSS bias_tree
 Xcm VG1 VG2 VCMO VTOP IX_A IX_B IB_CM VDD VSS cm_ref
 
 * TUNING
-Xdac D4 D3 D2 D1 D0 VG1 VG2 IB_DAC1 IB_DAC2 VDD VSS tune_dac
+Xdac D4 D3 D2 D1 D0 VG1 VG2 VG1A VG2A VG1B VG2B IB_DAC1 IB_DAC2 VDD VSS tune_dac
 
 * CONVEYORS
-* B takes its gates crossed, so its outputs carry -G2 (V_INN - V1)
-XA INP V2 XA1 XA2 V1 V2 VG1 VG2 IX_A IB_A VDD VSS dccii_core
-XB INN V1 XB1 XB2 V2 OUT VG2 VG1 IX_B IB_B VDD VSS dccii_core
+* Each pair has its own gate levels. B takes its gates crossed, so its outputs carry -G2 (V_INN - V1)
+XA INP V2 XA1 XA2 V1 V2 VG1A VG2A IX_A IB_A VDD VSS dccii_core
+XB INN V1 XB1 XB2 V2 OUT VG2B VG1B IX_B IB_B VDD VSS dccii_core
 
 * INTEGRATORS
 * C1 = C2 = 13.9 pF, four equal units each: design Q 1.0, the product set by noise
@@ -45,4 +45,8 @@ XW4 INP VSS cparasitic c=40f
 XW5 INN VSS cparasitic c=80f
 XW6 VG1 VSS cparasitic c=40f
 XW7 VG2 VSS cparasitic c=40f
+XW8 VG1A VSS cparasitic c=40f
+XW9 VG2A VSS cparasitic c=40f
+XW10 VG1B VSS cparasitic c=40f
+XW11 VG2B VSS cparasitic c=40f
 .ends
