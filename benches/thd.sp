@@ -25,7 +25,7 @@ Vsp sp 0 dc 0 ac 0.5 sin(0 0.125 1meg)
 Vsn sn 0 dc 0 ac 0.5 180 sin(0 -0.125 1meg)
 
 .control
-save i(vs) v(x1.x1.vg1) v(x1.x1.vg2) v(x1.x1.xa1) v(x1.x1.xa2) v(x1.x1.xb1) v(x1.x1.xb2)
+save i(vs) v(x1.x1.vg1) v(x1.x1.vg2) v(x1.x1.vg1a) v(x1.x1.vg2a) v(x1.x1.vg1b) v(x1.x1.vg2b) v(x1.x1.xa1) v(x1.x1.xa2) v(x1.x1.xb1) v(x1.x1.xb2)
 save v(x1.inp) v(x1.inn) v(x1.x1.v1) v(x1.x1.v2) v(out) v(cm) v(sp)
 save @n.x1.x1.xcm.xmoac.nsg13_hv_nmos[ids] @n.x1.x1.xcm.xmobc.nsg13_hv_nmos[ids]
 save @n.x1.x1.xbias.xmat.nsg13_hv_nmos[ids] @n.x1.x1.xbias.xmbt.nsg13_hv_nmos[ids]
@@ -68,8 +68,10 @@ alter @vsp[sin] = [ 0 0.125 $&fin ]
 alter @vsn[sin] = [ 0 -0.125 $&fin ]
 tran $&step $&stop $&start $&step
 wrdata thd_tran.txt i(vs)
-let gates = v(x1.x1.vg1) - v(x1.x1.vg2)
-wrdata thd_gates.txt gates
+* The larger of the two pairs' gate differences at f0 is the figure
+let gates_a = v(x1.x1.vg1a) - v(x1.x1.vg2a)
+let gates_b = v(x1.x1.vg1b) - v(x1.x1.vg2b)
+wrdata thd_gates.txt gates_a gates_b
 
 * OPERATING STATE FOR THE SHORT CONVEYOR BENCH
 * Source, pins, loop nodes, gates, and the IX and IB currents of conveyors A and B
@@ -80,7 +82,7 @@ let ib_b = @n.x1.x1.xbias.xmbt.nsg13_hv_nmos[ids]
 let out_current = i(vs)
 set wr_singlescale
 set wr_vecnames
-wrdata thd_nodes.txt v(sp) v(x1.inp) v(x1.inn) v(x1.x1.v1) v(x1.x1.v2) v(out) v(cm) v(x1.x1.vg1) v(x1.x1.vg2) ix_a ix_b ib_a ib_b out_current
+wrdata thd_nodes.txt v(sp) v(x1.inp) v(x1.inn) v(x1.x1.v1) v(x1.x1.v2) v(out) v(cm) v(x1.x1.vg1a) v(x1.x1.vg2a) v(x1.x1.vg1b) v(x1.x1.vg2b) ix_a ix_b ib_a ib_b out_current
 unset wr_singlescale
 unset wr_vecnames
 
