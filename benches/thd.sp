@@ -31,15 +31,16 @@ save @n.x1.x1.xcm.xmoac.nsg13_hv_nmos[ids] @n.x1.x1.xcm.xmobc.nsg13_hv_nmos[ids]
 save @n.x1.x1.xbias.xmat.nsg13_hv_nmos[ids] @n.x1.x1.xbias.xmbt.nsg13_hv_nmos[ids]
 
 * PROBES
-* X stage and Z legs of both conveyors, for vds - vdsat and the sense currents
-foreach conveyor xa xb
-  foreach device xmsense1 xminput1 xmsense2 xminput2 xmcza xmccza xmczb xmcczb
-    save @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vds] @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vdss]
-  end
-  foreach device xmix1 xmix2 xmpza xmpcza xmpzb xmpczb
-    save @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vds] @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vdss]
-  end
-  save @n.x1.x1.{$conveyor}.xconveyor.xmsense1.nsg13_hv_nmos[ids] @n.x1.x1.{$conveyor}.xconveyor.xmsense2.nsg13_hv_nmos[ids]
+* X stage and Z legs of both conveyors, for vds - vdsat and the sense currents.
+* The runner lists each device's fingers, since the drawn core names them its own way.
+foreach finger $headroom_nmos
+  save @n.{$finger}.nsg13_hv_nmos[vds] @n.{$finger}.nsg13_hv_nmos[vdss]
+end
+foreach finger $headroom_pmos
+  save @n.{$finger}.nsg13_hv_pmos[vds] @n.{$finger}.nsg13_hv_pmos[vdss]
+end
+foreach finger $sense_a1 $sense_a2 $sense_b1 $sense_b2
+  save @n.{$finger}.nsg13_hv_nmos[ids]
 end
 
 * CENTRE FREQUENCY
@@ -90,27 +91,31 @@ unset wr_vecnames
 * Least vds - vdsat over the kept periods, PMOS by magnitude, with the device and instant
 let worst = 10
 set worst_device = none
-foreach conveyor xa xb
-  foreach device xmsense1 xminput1 xmsense2 xminput2 xmcza xmccza xmczb xmcczb
-    let margin = @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vds] - @n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_nmos[vdss]
-    let least_margin = vecmin(margin)
-    echo "headroom {$conveyor}.{$device} $&least_margin"
-    if least_margin < worst
-      let worst = least_margin
-      let worst_margin = margin
-      set worst_device = "{$conveyor}.{$device}"
-    end
+let k = 1
+foreach finger $headroom_nmos
+  set label = $headroom_nmos_labels[$&k]
+  let margin = @n.{$finger}.nsg13_hv_nmos[vds] - @n.{$finger}.nsg13_hv_nmos[vdss]
+  let least_margin = vecmin(margin)
+  echo "headroom $label $finger $&least_margin"
+  if least_margin < worst
+    let worst = least_margin
+    let worst_margin = margin
+    set worst_device = "$label"
   end
-  foreach device xmix1 xmix2 xmpza xmpcza xmpzb xmpczb
-    let margin = abs(@n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vds]) - abs(@n.x1.x1.{$conveyor}.xconveyor.{$device}.nsg13_hv_pmos[vdss])
-    let least_margin = vecmin(margin)
-    echo "headroom {$conveyor}.{$device} $&least_margin"
-    if least_margin < worst
-      let worst = least_margin
-      let worst_margin = margin
-      set worst_device = "{$conveyor}.{$device}"
-    end
+  let k = k + 1
+end
+let k = 1
+foreach finger $headroom_pmos
+  set label = $headroom_pmos_labels[$&k]
+  let margin = abs(@n.{$finger}.nsg13_hv_pmos[vds]) - abs(@n.{$finger}.nsg13_hv_pmos[vdss])
+  let least_margin = vecmin(margin)
+  echo "headroom $label $finger $&least_margin"
+  if least_margin < worst
+    let worst = least_margin
+    let worst_margin = margin
+    set worst_device = "$label"
   end
+  let k = k + 1
 end
 let k = 0
 let worst_time = -1
@@ -124,16 +129,32 @@ echo "headroom worst $worst_device at $&worst_time s"
 echo "margin_min_v = $&worst"
 
 * SENSE CURRENTS
-let least = 1
-foreach conveyor xa xb
-  let current = vecmin(@n.x1.x1.{$conveyor}.xconveyor.xmsense1.nsg13_hv_nmos[ids])
-  if current < least
-    let least = current
-  end
-  let current = vecmin(@n.x1.x1.{$conveyor}.xconveyor.xmsense2.nsg13_hv_nmos[ids])
-  if current < least
-    let least = current
-  end
+* Each sense device's fingers summed, then the least over the kept periods
+let total_a1 = 0
+foreach finger $sense_a1
+  let total_a1 = total_a1 + @n.{$finger}.nsg13_hv_nmos[ids]
+end
+let total_a2 = 0
+foreach finger $sense_a2
+  let total_a2 = total_a2 + @n.{$finger}.nsg13_hv_nmos[ids]
+end
+let total_b1 = 0
+foreach finger $sense_b1
+  let total_b1 = total_b1 + @n.{$finger}.nsg13_hv_nmos[ids]
+end
+let total_b2 = 0
+foreach finger $sense_b2
+  let total_b2 = total_b2 + @n.{$finger}.nsg13_hv_nmos[ids]
+end
+let least = vecmin(total_a1)
+if vecmin(total_a2) < least
+  let least = vecmin(total_a2)
+end
+if vecmin(total_b1) < least
+  let least = vecmin(total_b1)
+end
+if vecmin(total_b2) < least
+  let least = vecmin(total_b2)
 end
 let least = least*1e6
 echo "sense_min_ua = $&least"
