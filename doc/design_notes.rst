@@ -31,10 +31,25 @@ Tuning path
 Conveyor
 --------
 
-- **Z-leg PMOS copies in triode.** The thd bench shows XMpza and XMpzb of both conveyors 20 to 40 mV
-  into triode at the peaks of a 0.5 Vpp input (``margin_min_v`` = -0.039 V). Their cascode gate sits an
-  800 ohm drop below the mirror gate, which is too little at the 280 uA peak branch current. Not fixed
-  yet. A larger drop costs the ZB cascode its headroom at 3.0 V, so this needs a fixed cascode bias.
+- **Z-leg PMOS copies in triode.** The thd bench showed XMpza and XMpzb of both conveyors 20 to 40 mV
+  into triode (``margin_min_v`` = -0.039 V at tt in the first cut). The bench now names the worst device
+  and its instant, and the worst instant is the least branch current (29 uA at tt), not the peak. Their
+  cascode gate sat 800 ohm times the current below the mirror gate, and that drop vanishes at low current,
+  where the cascode's VSG is within 0.07 V of the copy's. Fix: a rhigh divider from PCAS to N1 puts the
+  cascode gates (PCASG) 0.08 of PCAS - N1, about 0.15 V, lower. Its 1 uA returns through XMcopy_fold, so
+  the fold diode still carries exactly the copy, and a 2 pF tie keeps PCASG on PCAS at f0. Without the tie
+  the gates lagged and ss_cold fell to -0.077 V. stack_headroom is now 0.071, 0.063, 0.050 and 0.011 V at
+  tt, ss_cold, ss_hot and ff_cold (thd bench on commit e239224, schematic).
+- **Degenerated follower loads.** 10 kohm under each follower load mirror (0.2 V at 20 uA) lowered the
+  followers' noise at ss_hot from 21 to 18 nA but moved the follower's mirror pole down. THD at ss_hot
+  went from -40.6 to -37.1 dB and the 1% point from 29.0 to 24.4 uA (dynamic_range 51.5 dB). Not kept.
+- **NMOS mirror degeneration against the window.** 270 ohm under every NMOS mirror device (35 mV at IX at
+  tt) with the mirror drains lifted to 0.37 V cut conveyor A's sense current at ss_cold to 0.35 uA, and
+  THD there fell to -33.2 dB with HD3 at -38.4 dBc. 135 ohm with the drains at 0.32 V fits every corner
+  and is kept; more needs room that the 3.0 V window does not have at ss_cold.
+- **Wider follower inputs.** PMOS follower inputs of 160 um by 1 um brought the X impedance at ss_hot to
+  8.3 ohm, but the follower response peaked by 15 to 20 dB at every corner (conveyor bench). The follower
+  loop has no compensation for a higher gain-bandwidth, so only the tail current was raised.
 
 Whole filter
 ------------
@@ -73,6 +88,20 @@ Whole filter
   At ff_cold, and in two of the 20 mismatch samples at tt, Newton's method then started the bench's
   IREF node at zero with 50 uA forced into a diode that was still off, and ended in NaN. The reference
   and VCMO pins now get nodesets too, and every corner and sample converges.
+- **Start-up ramp stops at the reference pin.** Small changes in the conveyor (a shorter fold mirror, a
+  larger cascode drop, a 1 pF tie) made the supply and reference ramp of the start-up deck stop with
+  'timestep too small' at IREF, at one corner or another (4.0 us at ff_cold, 4.3 us at tt, 5.3 us at
+  ss_cold). The same deck passes with a 1 ns step limit, so the fault is in the step control, not the
+  circuit. A 1 pF cap_cmim on IREF in the bias tree and a 2 pF tie on PCASG pass at every corner. A step
+  limit in the start-up deck would remove the hazard.
+- **Forced start at ss_cold without an operating point.** With the follower tails at 80 uA in four
+  fingers of 10 um, Newton's method failed on the function bench's forced start at ss_cold (V1 and V2 held
+  at VSS), with a singular matrix in the DAC string and buffer of that filter, and ngspice fell back to a
+  transient operating point, which the runner rejects. The same operating point converged with 40 uA
+  tails and with 80 uA in five fingers of 8 um, and failed with 60 and 70 uA. Like the start-up ramp, it
+  is a fragile solve rather than a circuit fault. The tails are now five fingers, which converges at every
+  corner. Any change of the netlist, the removal of estimated wire loads among them, should be followed by
+  the function bench at every corner.
 - **Nodesets under uic.** ngspice takes .nodeset values as the state at time zero of a transient with
   uic, so a power-up from zero cannot share a deck with them. The function bench finds f0 in a deck of
   its own (function_f0) and then starts from zero.
@@ -100,3 +129,180 @@ Linearity and noise
 - **Large-signal collapse.** At 0.4 V peak differential the output at f0 falls from 46 to 32 uA with
   -11.5 dB of THD, and at 0.6 V to 10 uA. The dynamic_range measure first sorted its steps by output
   amplitude and so took the collapsed step for a small one. It now takes the steps in input order.
+
+THD and dynamic range attempts
+------------------------------
+
+Three changes of the circuit were made against THD and DR, in the order of the measured causes. Every
+figure below is from the schematic, from ``signoff sim`` of the named bench on the named commit, one
+corner a run, without mismatch samples unless a line says so. DR is the dynamic_range bench's present
+fixed-step measure, which lands about 1.2 dB below the output at 1% THD. The first cut (CI run of commit
+0d295b1) had THD of -35.5, -31.7, -36.4 and -31.4 dB at tt, ss_cold, ss_hot and ff_cold, DR of 50.6 dB at
+tt and 48.1 dB at ss_cold, 62 nA of output noise at tt and 6.02 mW.
+
+**The short conveyor bench.** conveyor_hd drives the two parts of one dccii_core in each orientation with
+the fundamentals that the thd run gave at P and Y at the same corner, Z held at its operating voltage, and
+0 V sense sources between the pair and X1, X2 (the kit's MOS model reports the channel current only by
+magnitude). A copy of each pair with both channels forced to Y gives the pair's own residual. The second
+harmonic at each Z pin is split into that residual, the X-node error (the real pair less the ideal one)
+and the copy paths (Z less the pair), and a linear model of the loop at 2 f0, built from the bench's own
+Y-to-Z transfers and one cap_cmim unit, carries each term to OUT. The drive levels come from
+``python3 -m tavdcc.conveyor_hd drive`` on a thd run folder and are committed as generated includes
+beside the bench. A run takes about 7 s. Where HD2 is large the model meets the filter within 0.9 dB
+(every corner of attempt 1, ff_cold of attempts 2 and 3). Where the terms cancel and HD2 falls below
+about -50 dBc it misses by 3 to 8 dB, because the small sum depends on phases that the open-loop drive
+does not hold exactly. The terms are then still good, the sum is not.
+
+**Attempt 1, inside dccii_core (commit 601a9dc).** The PMOS fold mirror that only branch 1 passes (diode,
+copies, cascodes) went from L 1 um to 0.4 um at the same W/L, with its drain-tracking cascode kept. The
+cascode gates moved to PCASG below the fold line (conveyor note above). 135 ohm of degeneration went under
+every NMOS mirror device, with the mirror drains lifted from 0.26 to 0.32 V. A 1 pF cap on IREF keeps the
+start-up ramp running and also took the references' noise from 6.4 to 1.8 nA at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, attempt 1
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - THD, dB (thd)
+     - -40.2
+     - -37.1
+     - -40.6
+     - -35.9
+   * - A: copy, X node, pair, dBc at OUT (conveyor_hd)
+     - -50.2, -60.3, -46.0
+     - -49.9, -45.4, -37.2
+     - -51.7, -56.3, -45.6
+     - -47.6, -53.7, -39.0
+   * - B: copy, X node, pair, dBc at OUT (conveyor_hd)
+     - -51.6, -44.9, -62.9
+     - -51.2, -42.0, -51.9
+     - -58.0, -44.7, -64.2
+     - -48.0, -41.7, -52.6
+   * - model against filter HD2, dBc
+     - -39.8 / -40.6
+     - -37.0 / -37.9
+     - -40.7 / -41.3
+     - -35.3 / -36.1
+   * - noise, nA; 1% current, uA peak; DR, dB
+     - 57.9; 45.5; 54.9
+     - 58.8; 38.0; 53.2
+     - 46.9; 29.0; 52.8
+     - 72.6; 52.9; 54.2
+   * - stack_headroom, V
+     - 0.086
+     - 0.064
+     - 0.051
+     - 0.029
+
+Noise by group at tt: copies of B 39.5, conveyor A 28.7, followers of B 27.7, pair B 12.8, pair A 6.1,
+references 1.8 nA; at ss_hot 34.4, 20.4, 21.3, 11.1, 4.3 and 1.4 nA. Power 6.02 mW at tt. The tt and ss_hot
+DR runs were made on a copy of the same cells before the comments were finished (the same netlist). The
+attempt is kept: pair A's residual and B's X-node error were then the largest terms.
+
+**Attempt 2, outside dccii_core (commit f259802).** tune_dac now gives each pair its own gates from the
+same two buffers. Pair A's gates take 5 uA from matched weak-inversion PMOS sources back through their
+isolation resistors, 0.10 to 0.12 V above the string's levels, and pair B's gates give 5 uA to matched
+degenerated NMOS sinks, the same amount below, so VG1 - VG2 is the same for both pairs (within 2.3 mV at
+ss_hot, where pair A's VG1 source nears its edge). The reference gates VG1 and VG2 keep the string's levels
+and set the window and IX in cm_ref as before. IX_A went from 9 to 11 units and IX_B stays at 9. The
+brief's IX_B of 0.87 (8 units) clipped conveyor B: with B's gates 0.1 V lower THD was -46.7 dB at tt
+against -49.5 dB with 9 units, and lowering B by only 0.07 or 0.05 V with 8 units cut the least sense
+current to 3.0 and 0.006 uA at ss_cold. B lowered by 0.13 V gave no gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, attempt 2
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - THD, dB; HD2, HD3, dBc (thd)
+     - -51.6; -53.8, -57.2
+     - -44.0; -56.6, -44.8
+     - -49.6; -52.5, -53.4
+     - -42.7; -43.0, -57.2
+   * - A: copy, X node, pair, dBc at OUT (conveyor_hd)
+     - -52.6, -61.8, -49.7
+     - -55.6, -43.2, -60.1
+     - -53.7, -55.6, -49.0
+     - -51.3, -54.7, -52.4
+   * - B: copy, X node, pair, dBc at OUT (conveyor_hd)
+     - -54.4, -52.6, -54.6
+     - -53.2, -52.5, -46.9
+     - -56.8, -56.1, -55.2
+     - -51.0, -48.1, -49.1
+   * - noise, nA; 1% current, uA peak; DR, dB
+     - 56.9; 50.1; 55.9
+     - 57.1; 53.3; 56.4
+     - 45.8; 29.3; 53.1
+     - 71.5; 80.1; 58.0
+
+Power 6.57 mW at tt. The cm_ref_dc bench's window_bottom, whose replica stack runs at 2.2 times IX_A,
+fell from -0.099 to -0.141 V at ss_cold and from 0.034 to -0.011 V at ss_hot (commit 620a13a), while the
+thd bench's stack_headroom of the conveyors themselves stays positive. At ss_cold the THD is now HD3: conveyor A's Z carries HD3 of -33.7 dBc, against
+-40.9 dBc from the pair with ideal X and -34.8 dBc from the real pair, so A's X node makes most of it. In
+the first cut A's and B's HD3 partly cancelled at OUT; B's HD3 has since fallen by 13 dB. The attempt is
+kept.
+
+**Attempt 3, X impedance (commit 620a13a, then e239224).** The follower tails went from 40 to 80 uA in both
+conveyors, a size change only, then from four fingers to five (Whole filter, forced start at ss_cold). The
+figures below are from commit e239224 and differ from 620a13a's by at most 0.01 dB. The X impedance at 2 MHz fell from 11.4 to 9.1 ohm at tt and from 16.8 to 14.8 ohm at
+ss_hot (conveyor bench, which biases IX at its tt value). A faster NMOS mirror loop (16 uA in the
+common-gate amplifiers) with 60 uA tails gave ff_cold -43.2 dB but 7.15 mW and 4 mV of headroom at ff_cold,
+and 12 units of IX_A gave ff_cold -44.0 dB but ss_cold -43.0 dB; neither was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, attempt 3
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - THD, dB; HD2, HD3, dBc (thd)
+     - -52.8; -56.3, -56.1
+     - -46.25; -60.2, -46.8
+     - -52.7; -57.7, -54.8
+     - -42.7; -43.0, -55.9
+   * - A: copy, X node, pair, dBc at OUT (conveyor_hd)
+     - -52.6, -63.7, -50.0
+     - -55.0, -46.7, -58.7
+     - -53.6, -62.9, -49.5
+     - -51.3, -57.9, -52.2
+   * - B: copy, X node, pair, dBc at OUT (conveyor_hd)
+     - -54.7, -55.8, -55.0
+     - -53.7, -55.8, -47.8
+     - -57.1, -58.6, -55.9
+     - -51.5, -51.6, -49.9
+   * - noise, nA; 1% current, uA peak; DR, dB
+     - 54.6; 50.4; 56.3
+     - 54.6; 52.1; 56.6
+     - 44.4; 29.9; 53.6
+     - 67.6; 79.3; 58.4
+   * - stack_headroom, V
+     - 0.071
+     - 0.063
+     - 0.050
+     - 0.011
+
+Noise by group at tt: copies of B 39.4, conveyor A 29.8, followers of B 19.2, pair B 11.6, pair A 6.6,
+references 2.0 nA; at ss_hot 34.4, 21.6, 14.3, 9.9, 4.7 and 1.5 nA. Power 7.10 mW at tt, against 7.2 mW.
+The 20 fixed-seed mismatch samples at tt give THD from -54.2 to -38.4 dB, one of them (sample 15) above
+-40 dB. The attempt is kept.
+
+**Where THD and DR stand.** THD now meets -46 dB at tt, ss_cold (by 0.25 dB) and ss_hot, and the worst
+of the 20 mismatch samples misses -40 dB by 1.6 dB. At ff_cold it is -42.7 dB:
+five terms lie between -48 and -52 dBc at OUT (B's pair, B's X node, both copy paths, A's pair) and add
+nearly in phase, and none of the levers tried moves more than one of them. ff_cold has the largest K, so
+every branch current is largest there. DR meets 58 dB only at ff_cold. At ss_hot the 1% point is conveyor
+B's class-A clip at about 30 uA peak (21 uA rms), so 58 dB needs 27 nA of noise, and B's copies alone give
+34 nA. Their noise falls only as the square root of IX while the clip rises with IX, so DR grows as
+10 log of IX: 4.4 dB needs 2.8 times the IX, about 8 mW more at tt. Degeneration of the NMOS mirrors,
+the other lever, is capped by the window at ss_cold (270 ohm already clipped conveyor A there). DR at
+ss_hot therefore stays short at 7.2 mW and 3.0 V with class A, and the rows stay pending with these
+figures.
