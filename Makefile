@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 CORE_GDS := build/layout/dccii_core.gds
 CORE_LAYERS := Activ pSD NWell Metal1 Metal2 Metal3 Metal4 Metal5
 
-.PHONY: all tables layout picture main signoff test check $(BLOCK_BENCHES) $(FILTER_BENCHES)
+.PHONY: all tables layout picture main signoff test check conveyor_hd $(BLOCK_BENCHES) $(FILTER_BENCHES)
 .PHONY: codes codes_corners code31 code0 crossings records
 
 all: tables layout
@@ -34,6 +34,13 @@ picture: layout
 # ONE BENCH AT ONE CORNER
 $(BLOCK_BENCHES) $(FILTER_BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# SHORT CONVEYOR BENCH
+# Drive levels from this corner's thd run, then the conveyor pair at them
+conveyor_hd:
+	signoff sim $(CONFIG) thd --corner $(CORNER) --samples 0 --out build/conveyor_hd_drive
+	$(PYTHON) -m tavdcc.conveyor_hd drive build/conveyor_hd_drive/spec/thd/$(CORNER) $(CORNER) "the thd bench at $(CORNER), schematic"
+	signoff sim $(CONFIG) conveyor_hd --corner $(CORNER)
 
 # MAIN JOB
 main:
