@@ -15,14 +15,14 @@ XRix2 VDD RIX2 VSS rppd w=4u l=60u b=0 $ equal to XRix1
 XMix2 X2 IX RIX2 VDD sg13_hv_pmos w=34u l=1u ng=4 $ IX into X2, same gate line
 
 * FOLLOWER X1
-XMtail1 T1 IB VDD VDD sg13_hv_pmos w=40u l=2u ng=4 $ 80 uA tail, lower X impedance at f0
+XMtail1 T1 IB VDD VDD sg13_hv_pmos w=40u l=2u ng=5 $ 80 uA tail, lower X impedance at f0
 XMfy1 F1 Y T1 T1 sg13_hv_pmos w=40u l=0.5u ng=4 $ Y input, near weak inversion for gm
 XMfx1 D1 X1 T1 T1 sg13_hv_pmos w=40u l=0.5u ng=4 $ X1 input
 XMfd1 D1 D1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ load diode, pole above 300 MHz
 XMfo1 F1 D1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ load mirror
 
 * FOLLOWER X2
-XMtail2 T2 IB VDD VDD sg13_hv_pmos w=40u l=2u ng=4 $ 80 uA tail, lower X impedance at f0
+XMtail2 T2 IB VDD VDD sg13_hv_pmos w=40u l=2u ng=5 $ 80 uA tail, lower X impedance at f0
 XMfy2 F2 Y T2 T2 sg13_hv_pmos w=40u l=0.5u ng=4 $ Y input, near weak inversion for gm
 XMfx2 D2 X2 T2 T2 sg13_hv_pmos w=40u l=0.5u ng=4 $ X2 input
 XMfd2 D2 D2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ load diode, pole above 300 MHz
