@@ -138,11 +138,11 @@ drawn as an odd number of straight segments in series.
   branch 2 twin sat up to 0.4 um off mirror places when the two sides held different groups. The parts
   beside each row's centre part now start at mirror places about the centre line.
 
-The figures below are of the netlist of commit 620a13a (fast fold mirror, shifted cascode gates,
-mirror degeneration, follower tails at 80 uA), from ``signoff run signoff/dccii_core.toml`` on commit
-63d01ca, on the extracted layout (capacitance only, the conveyor bench less its device probes).
+The figures below are of the netlist of commit e239224 (fast fold mirror, shifted cascode gates,
+mirror degeneration, follower tails at 80 uA in five fingers), from ``signoff run signoff/dccii_core.toml`` on commit
+abeccfc, on the extracted layout (capacitance only, the conveyor bench less its device probes).
 
-- Area 35,678 um2 (161.0 by 221.6 um), 1,251 fF of wiring capacitance in all.
+- Area 35,678 um2 (161.0 by 221.6 um), 1,254 fF of wiring capacitance in all.
 - The kit's KLayout deck finds no DRC error, and LVS matches the netlists uniquely (68 devices, 44 nets).
 - The project's rule script finds every N+ area within 20 um of a substrate tie and no spacing fault
   beside wide lines.
@@ -151,14 +151,14 @@ mirror degeneration, follower tails at 80 uA), from ``signoff run signoff/dccii_
 =========  ========  ========  ===========  ========  ========
 corner     gain      gain ZA   bandwidth    peaking   Zx
 =========  ========  ========  ===========  ========  ========
-tt         0.9987    0.9976    298.9 MHz    1.01 dB   8.9 ohm
-ss_cold    0.9975    0.9966    296.2 MHz    0.66 dB   8.3 ohm
-ss_hot     0.9971    0.9958    280.1 MHz    1.36 dB   14.8 ohm
-ff_cold    0.9987    0.9979    293.5 MHz    0.53 dB   6.8 ohm
+tt         0.9987    0.9976    299.9 MHz    1.01 dB   8.9 ohm
+ss_cold    0.9975    0.9966    297.2 MHz    0.66 dB   8.3 ohm
+ss_hot     0.9971    0.9958    281.0 MHz    1.36 dB   14.8 ohm
+ff_cold    0.9987    0.9979    294.4 MHz    0.53 dB   6.8 ohm
 =========  ========  ========  ===========  ========  ========
 
 The gains are at 1 MHz, ZB and ZA per unit differential X current, and Zx is the impedance at X1 at
 2 MHz. The bandwidth row asks at least 20 MHz. The same bench on the schematic, which no longer holds
 wire loads (``signoff sim signoff/dccii_core.toml conveyor --schematic`` at the four corners, same
-commit), gives 328 to 348 MHz, 0.78 to 1.58 dB of peaking, and an X impedance 0.1 to 0.3 ohm below the
+commit), gives 328 to 349 MHz, 0.78 to 1.58 dB of peaking, and an X impedance 0.1 to 0.3 ohm below the
 extracted one. The extracted X impedance is above the plan's 10 ohm at ss_hot only.
