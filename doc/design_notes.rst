@@ -139,8 +139,9 @@ drawn as an odd number of straight segments in series.
   beside each row's centre part now start at mirror places about the centre line.
 
 The figures below are of the netlist of commit e239224 (fast fold mirror, shifted cascode gates,
-mirror degeneration, follower tails at 80 uA in five fingers), from ``signoff run signoff/dccii_core.toml`` on commit
-abeccfc, on the extracted layout (capacitance only, the conveyor bench less its device probes).
+mirror degeneration, follower tails at 80 uA in five fingers), from ``signoff run
+signoff/dccii_core.toml`` on commit abeccfc, on the extracted layout (capacitance only, the conveyor
+bench less its device probes).
 
 - Area 35,678 um2 (161.0 by 221.6 um), 1,254 fF of wiring capacitance in all.
 - The kit's KLayout deck finds no DRC error, and LVS matches the netlists uniquely (68 devices, 44 nets).
