@@ -3,7 +3,7 @@ DC levels of tune_dac at codes 0, 16 and 31
 .include ../cells/tune_dac.spice
 
 Vsupply VDD 0 {vdd}
-Xdac D4 D3 D2 D1 D0 VG1 VG2 IB1 IB2 VDD 0 tune_dac
+Xdac D4 D3 D2 D1 D0 VG1 VG2 VG1A VG2A VG1B VG2B IB1 IB2 VDD 0 tune_dac
 
 * BIAS
 Ibias1 IB1 0 10u
@@ -42,6 +42,13 @@ set supply = "$&supply"
 set dvg16 = "$&dvg"
 set vg2 = "$&vg2"
 set idd = "$&idd"
+* Each pair's own gates, shifted from the string's levels with VG1 - VG2 kept
+let shift_a = 1000 * (v(VG2A) - v(VG2))
+let shift_b = 1000 * (v(VG2) - v(VG2B))
+let pair_skew = 1000 * ((v(VG1A) - v(VG2A)) - (v(VG1B) - v(VG2B)))
+set shift_a = "$&shift_a"
+set shift_b = "$&shift_b"
+set pair_skew = "$&pair_skew"
 
 * CODE 0
 alter Vcode4 dc = 0
@@ -100,6 +107,9 @@ if valid > 0
   echo "ratio_31_0 = $&ratio"
   echo "error_max_pct = $&errormax"
   echo "idd_ua = $&iddua"
+  echo "shift_a_mv = $shift_a"
+  echo "shift_b_mv = $shift_b"
+  echo "pair_skew_mv = $pair_skew"
 else
   echo "dac_dc: operating point out of range, no figures printed"
 end

@@ -56,7 +56,7 @@ Whole filter
 
 - **Dead state.** The first operating point of the whole filter had V1 and V2 near 3.25 V with both
   conveyors cut off, and the loop held it. Fix: a PMOS clamp from each of V1 and V2 to VSS, gated by
-  VCMO, which turns on only about |VTP| above VCMO. A 1 um by 4 um clamp lost to conveyor B's Z output
+  VCMO, which turns on only about one PMOS threshold above VCMO. A 1 um by 4 um clamp lost to conveyor B's Z output
   (49 uA). 20 um by 1 um, two fingers, wins and leaks 0.2 pA in normal operation.
 - **Dead state from VSS at ff_cold.** With V1 and V2 let go from VSS, the X stages of both conveyors
   floor near 0.57 V, each sinks its largest current, and the Z outputs again carry nearly zero minus
