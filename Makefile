@@ -40,7 +40,7 @@ $(BLOCK_BENCHES) $(FILTER_BENCHES):
 conveyor_hd:
 	signoff sim $(CONFIG) thd --corner $(CORNER) --samples 0 --out build/conveyor_hd_drive
 	$(PYTHON) -m tavdcc.conveyor_hd drive build/conveyor_hd_drive/spec/thd/$(CORNER) $(CORNER) "the thd bench at $(CORNER), schematic"
-	signoff sim $(CONFIG) conveyor_hd --corner $(CORNER)
+	signoff sim $(CONFIG) conveyor_hd --corner $(CORNER) --schematic
 
 # MAIN JOB
 main:
