@@ -39,7 +39,7 @@ $(BLOCK_BENCHES) $(FILTER_BENCHES):
 # Drive levels from this corner's thd run, then the conveyor pair at them
 conveyor_hd:
 	signoff sim $(CONFIG) thd --corner $(CORNER) --samples 0 --out build/conveyor_hd_drive
-	$(PYTHON) -m tavdcc.conveyor_hd drive build/conveyor_hd_drive/spec/thd/$(CORNER) $(CORNER) "the thd bench at $(CORNER), schematic"
+	$(PYTHON) -m tavdcc.conveyor_hd drive build/conveyor_hd_drive/spec/thd/$(CORNER) $(CORNER) "the thd bench at $(CORNER), extracted core"
 	signoff sim $(CONFIG) conveyor_hd --corner $(CORNER) --schematic
 
 # MAIN JOB
