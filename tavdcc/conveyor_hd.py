@@ -15,7 +15,7 @@ import numpy as np
 
 from .figures import print_figures
 from .run import BENCHES, deck, figures, simulate, spiceinit
-from .spectrum import MeasurementError, read_value
+from .spectrum import MeasurementError, coherent_samples, read_value
 
 PERIODS = 8
 POINTS_PER_PERIOD = 256
@@ -39,16 +39,10 @@ def phasors(time, signal, frequency, periods=PERIODS, count=2):
     signal = np.asarray(signal, float)
     if frequency <= 0 or time.size != signal.size or time.size < 2:
         raise MeasurementError("phasors need a positive frequency and equal, non-trivial vectors")
-    stop = time[-1]
-    start = stop - periods / frequency
-    if start < time[0]:
-        raise MeasurementError(f"the run is shorter than {periods} periods")
-    samples = periods * POINTS_PER_PERIOD
-    grid = start + np.arange(samples) / (frequency * POINTS_PER_PERIOD)
-    values = np.interp(grid, time, signal)
+    grid, values = coherent_samples(time, signal, frequency, periods, POINTS_PER_PERIOD)
     result = np.empty(count + 1, complex)
     for order in range(count + 1):
-        result[order] = np.sum(values * np.exp(-2j * np.pi * order * frequency * grid)) / samples
+        result[order] = np.sum(values * np.exp(-2j * np.pi * order * frequency * grid)) / values.size
         if order:
             result[order] *= 2
     return result

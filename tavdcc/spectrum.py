@@ -36,23 +36,27 @@ def read_value(path):
 
 
 # COHERENT SPECTRUM
+def coherent_samples(time, signal, frequency, periods, points_per_period=256):
+    """Times and values of a run resampled evenly over its last whole periods of a frequency."""
+    if frequency <= 0 or periods < 1:
+        raise MeasurementError("frequency and periods must be positive")
+    start = time[-1] - periods / frequency
+    if start < time[0]:
+        raise MeasurementError(f"the run is {time[-1] - time[0]:.3g} s long, shorter than {periods} periods")
+    grid = start + np.arange(periods * points_per_period) / (frequency * points_per_period)
+    return grid, np.interp(grid, time, signal)
+
+
 def harmonics(time, signal, frequency, periods, count=9, points_per_period=256):
     """Amplitudes of the fundamental and its harmonics over the last whole periods of a run.
 
     The window holds exactly `periods` periods of `frequency`, so every harmonic falls on a bin
     and no window function is needed. Returns amplitudes[k] of harmonic k (k = 1 .. count) and the DC term at 0.
     """
-    if frequency <= 0 or periods < 1:
-        raise MeasurementError("frequency and periods must be positive")
     if count >= points_per_period / 2:
         raise MeasurementError("too many harmonics for the sample rate")
-    stop = time[-1]
-    start = stop - periods / frequency
-    if start < time[0]:
-        raise MeasurementError(f"the run is {time[-1] - time[0]:.3g} s long, shorter than {periods} periods")
-    samples = periods * points_per_period
-    grid = start + np.arange(samples) / (frequency * points_per_period)
-    spectrum = np.fft.rfft(np.interp(grid, time, signal)) / samples
+    _, values = coherent_samples(time, signal, frequency, periods, points_per_period)
+    spectrum = np.fft.rfft(values) / values.size
     amplitudes = 2 * np.abs(spectrum[0:(count + 1) * periods:periods])
     amplitudes[0] /= 2
     return amplitudes

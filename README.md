@@ -7,9 +7,11 @@ centre frequency f0 over 0.7 to 2.0 MHz at the typical corner, with Q near 1.
 Two second-generation differential current conveyors (DCCII) carry ohmic NMOS pairs whose conductance
 G is set by the gate difference VG1 - VG2. Conveyor A integrates the input against V2 into C1 and C2,
 and conveyor B closes the loop and gives the output current. A 5-bit rhigh string DAC with two matched
-Miller buffers drives VG1 and VG2, cm_ref sets the input common mode (VCMO) and the conveyors' X bias
-(IX) from the pair's own window, and a mirror tree from a 50 uA reference biases every block.
-Start-up clamps, gated by VCMO and by the window top VTOP, pull V1 and V2 back from either rail.
+Miller buffers sets VG1 and VG2, and each pair takes its own copy of them: pair A's gates sit about
+0.1 V higher, since its channel swings furthest, and pair B's about 0.1 V lower, with the same
+VG1 - VG2. cm_ref sets the input common mode (VCMO) and the conveyors' X bias (IX) from the pair's own
+window, and a mirror tree from a 50 uA reference biases every block. Start-up clamps, gated by VCMO and
+by the window top VTOP, pull V1 and V2 back from either rail.
 
 ```
             +------------------- cm_ref -------------------+
@@ -17,7 +19,7 @@ Start-up clamps, gated by VCMO and by the window top VTOP, pull V1 and V2 back f
             v                                              ^
  INP --+-> [P  dccii_core A  Y] <-- V2                     |
        |        ZA -> V1 (C1)   ZB -> V2 (C2)         tune_dac
- INN --+-> [P  dccii_core B  Y] <-- V1              (string, two buffers)
+ INN --+-> [P  dccii_core B  Y] <-- V1      (string, two buffers, gates of A and B)
                 ZA -> V2        ZB -> OUT                  ^
                                                      D4..D0
  IREF --> bias_tree --> conveyors, DAC buffers, cm_ref
@@ -26,6 +28,10 @@ Start-up clamps, gated by VCMO and by the window top VTOP, pull V1 and V2 back f
 Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the
 device. The string DAC's netlist is typed out by `cells/dac_string.py` and says so. Device sizes come
 from the project's gm/ID tables in `tables/`, which `make tables` writes from ngspice runs on the kit.
+
+The core of each conveyor, `dccii_core` (one DCCII with its ohmic pair), is drawn by
+`layout/dccii_core.py` from the kit's PCells. Every filter bench simulates its extracted netlist in
+both conveyors.
 
 ## Results
 
@@ -80,16 +86,17 @@ oscillation between about 0.9 and 1.9 V.
 ## Use
 
 The project needs ngspice 45 with the kit's compiled device models, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this workplace.
-Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
-failure is on the pending list in `signoff/pending`.
+`$PDK_ROOT`, KLayout, Magic and netgen, Python 3 with NumPy, gdstk and pytest, and `signoff`, the
+sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
+`SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
 The main job runs the whole-filter benches at the typical corner:
 
     make main
 
-The tests build the tables, run `signoff run` on each configuration in `signoff/`, and then the
-project's own tests of its measurement code:
+The tests build the tables and the drawn core, run `signoff run` on each configuration in `signoff/`
+(`tavdcc.toml` for the filter, `dccii_core.toml` for the drawn core alone), and then the project's own
+tests:
 
     make check
 
@@ -99,12 +106,36 @@ project's own tests of its measurement code:
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/` that prints its figures as `name = value`. The
-whole-filter benches (tuning, thd, dynamic_range, function) run through `tavdcc/run.py`, which first
-simulates a supply and reference ramp at the same corner and sample (`benches/startup.sp`) and hands
-its settled node voltages to the bench deck as .nodeset lines. Newton's method from zero does not find
-the operating point of the whole filter at every corner, and ngspice's fallback can end in a wrong
-state (see the design notes). The measurement code in `tavdcc/` reads what the decks write, and
-`tests/` holds its tests.
+whole-filter benches (tuning, thd, dynamic_range, function) and the conveyor bench run through
+`tavdcc/run.py`. For the filter it first simulates a supply and reference ramp at the same corner and
+sample (`benches/startup.sp`) and hands its settled node voltages to the bench deck as .nodeset lines.
+Newton's method from zero does not find the operating point of the whole filter at every corner, and
+ngspice's fallback can end in a wrong state (see the design notes).
+
+No deck names a device of the core. The extracted core draws each device as fingers and segments under
+names of its own, so `tavdcc/probes.py` matches every device of the netlist to its schematic device by
+its nets, and the runner hands each deck the list of fingers to probe (the thd bench's headroom and
+sense currents, the conveyor bench's Z-leg margin) and the dynamic_range bench the map back to the
+schematic's names for its noise groups.
+
+The dynamic_range bench steps the input through six fixed amplitudes and then halves the bracket of
+the 1% THD point three times. The measurement code in `tavdcc/` reads what the decks write, and `tests/`
+holds its tests.
+
+## Records
+
+Runs too long for CI are make targets that write their tables into `records/`, failures too:
+
+| target | run |
+| --- | --- |
+| `make codes_corners` | f0 and Q at all 32 codes at the four corners, each code from its own start-up |
+| `make code31` | THD, least sense current and stack margin at code 31 and 0.5 Vpp, tt and ff_cold |
+| `make code0` | f0 at code 0 over the 20 mismatch samples at ff_cold |
+| `make crossings` | each block's shortest bench and the tuning bench at the crossings of the corners |
+| `make conveyor_hd CORNER=ff_cold` | each conveyor's second harmonic by cause, carried to OUT by a loop model |
+
+The crossings configuration (`crossings/`) and the records configuration (`records/`) lie outside
+`signoff/`, so CI does not run them.
 
 `doc/design_review.rst` is the review table, and `doc/design_notes.rst` keeps each design failure
 with its cause and fix.
