@@ -26,10 +26,11 @@ XMlb loadb loadb vload vload sg13_hv_pmos w=5u l=1u ng=1
 
 * WINDOW BOTTOM
 * An NMOS stack at the peak X current, 2.2 IX, copied from the IX_A diode.
-* Its sizes stand for the conveyor's Z-leg copy and its cascode.
+* Its devices are the conveyor's Z-leg copy, its cascode and its degeneration.
 XMcopy stack loada vload vload sg13_hv_pmos w=44u l=1u ng=9
-XMcascode stack stack middle 0 sg13_hv_nmos w=36u l=0.5u ng=4
-XMmain middle middle 0 0 sg13_hv_nmos w=18u l=1u ng=2
+XMcascode stack stack middle 0 sg13_hv_nmos w=60u l=0.5u ng=6 $ as XMccza
+XMmain middle middle degen 0 sg13_hv_nmos w=80u l=0.6u ng=8 $ as XMcza
+XRdegen degen 0 0 rppd w=8u l=4.15u b=0 $ as XRcza
 
 * LOADED COPY
 * A second cell with 100 kohm from VCMO to ground
@@ -41,13 +42,13 @@ XMla2 ixa2 ixa2 vload vload sg13_hv_pmos w=5u l=1u ng=1
 XMlb2 ixb2 ixb2 vload vload sg13_hv_pmos w=5u l=1u ng=1
 
 .control
-save v(vdd) v(vcmo) v(vcmo2) v(vtop) i(vsa) i(vsb) i(vdd) @n.x1.xmix.nsg13_hv_nmos[ids] @n.xmmain.nsg13_hv_nmos[vdss] @n.xmcascode.nsg13_hv_nmos[vdss]
+save v(vdd) v(vcmo) v(vcmo2) v(vtop) i(vsa) i(vsb) i(vdd) @n.x1.xmix.nsg13_hv_nmos[ids] @n.xmmain.nsg13_hv_nmos[vdss] @n.xmcascode.nsg13_hv_nmos[vdss] v(degen)
 op
 let supply = v(vdd)
 let vtop = v(vtop)
 let vcmo = v(vcmo)
 let window = vtop - vcmo
-let vbot = @n.xmmain.nsg13_hv_nmos[vdss] + @n.xmcascode.nsg13_hv_nmos[vdss] + 0.1
+let vbot = @n.xmmain.nsg13_hv_nmos[vdss] + @n.xmcascode.nsg13_hv_nmos[vdss] + v(degen) + 0.1
 let ixa = i(vsa)*1e6
 let ixb = i(vsb)*1e6
 let idd = -i(vdd)*1e6

@@ -340,7 +340,7 @@ isolation resistors, 0.10 to 0.12 V above the string's levels, and pair B's gate
 degenerated NMOS sinks, the same amount below, so VG1 - VG2 is the same for both pairs (within 2.3 mV at
 ss_hot, where pair A's VG1 source nears its edge). The reference gates VG1 and VG2 keep the string's levels
 and set the window and IX in cm_ref as before. IX_A went from 9 to 11 units and IX_B stays at 9. The
-brief's IX_B of 0.87 (8 units) clipped conveyor B: with B's gates 0.1 V lower THD was -46.7 dB at tt
+plan's IX_B of 0.87 (8 units) clipped conveyor B: with B's gates 0.1 V lower THD was -46.7 dB at tt
 against -49.5 dB with 9 units, and lowering B by only 0.07 or 0.05 V with 8 units cut the least sense
 current to 3.0 and 0.006 uA at ss_cold. B lowered by 0.13 V gave no gain.
 
@@ -437,3 +437,12 @@ B's class-A clip at about 30 uA peak (21 uA rms), so 58 dB needs 27 nA of noise,
 the other lever, is capped by the window at ss_cold (270 ohm already clipped conveyor A there). DR at
 ss_hot therefore stays short at 7.2 mW and 3.0 V with class A, and the rows stay pending with these
 figures.
+
+**Window bottom from a stale replica.** The cm_ref_dc bench checks the window's bottom against a replica of
+the conveyor's Z-leg NMOS stack at the peak X current. Its devices were still the first cut's (36/0.5 um
+cascode over an 18/1 um diode, no degeneration), so after attempt 1 it gave -0.141 V at ss_cold and
+-0.011 V at ss_hot while the thd bench's stack_headroom of the conveyors themselves stayed positive. The
+replica now uses the conveyor's own copy, cascode and 135 ohm degeneration, and VBOT counts the drop
+across the degeneration. The bench then gives margins of 0.346, 0.063, 0.197 and 0.478 V at tt, ss_cold,
+ss_hot and ff_cold (signoff sim, one corner each, schematic, no mismatch), close to the thd bench's
+0.071, 0.063 and 0.050 V at the first three.
