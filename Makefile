@@ -32,18 +32,18 @@ picture: layout
 	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/layout_dccii_core.png
 
 # ONE BENCH AT ONE CORNER
-$(BLOCK_BENCHES) $(FILTER_BENCHES):
+$(BLOCK_BENCHES) $(FILTER_BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # SHORT CONVEYOR BENCH
 # Drive levels from this corner's thd run, then the conveyor pair at them
-conveyor_hd:
+conveyor_hd: layout
 	signoff sim $(CONFIG) thd --corner $(CORNER) --samples 0 --out build/conveyor_hd_drive
 	$(PYTHON) -m tavdcc.conveyor_hd drive build/conveyor_hd_drive/spec/thd/$(CORNER) $(CORNER) "the thd bench at $(CORNER), extracted core"
 	signoff sim $(CONFIG) conveyor_hd --corner $(CORNER) --schematic
 
 # MAIN JOB
-main:
+main: layout
 	for bench in $(FILTER_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # SIGN-OFF AND TESTS
@@ -58,29 +58,29 @@ check: all signoff test
 # RECORDS
 # Each target keeps its runs under RECORDS and types its table out even when a run fails, then
 # exits with the runs' status, so a failure is recorded as well.
-codes:
+codes: layout
 	signoff sim $(CONFIG) codes --corner $(CORNER) -j 1 --out $(RECORDS)/codes_$(CORNER); status=$$?; \
 	$(PYTHON) -m tavdcc.records codes $(COMMIT) $(RECORDS)/codes_$(CORNER) || exit 1; exit $$status
 
-codes_corners:
+codes_corners: layout
 	signoff sim $(CONFIG) codes --corner $(CORNERS) -j $(JOBS) --out $(RECORDS)/codes; status=$$?; \
-	$(PYTHON) -m tavdcc.records codes $(COMMIT) $(RECORDS)/codes > records/codes.md || exit 1; exit $$status
+	$(PYTHON) -m tavdcc.records codes $(COMMIT) $(RECORDS)/codes > records/codes.md.new || exit 1; mv records/codes.md.new records/codes.md; exit $$status
 
-code31:
+code31: layout
 	signoff sim $(CONFIG) thd_code31 --corner tt,ff_cold -j $(JOBS) --out $(RECORDS)/code31; status=$$?; \
-	$(PYTHON) -m tavdcc.records code31 $(COMMIT) $(RECORDS)/code31 > records/code31.md || exit 1; exit $$status
+	$(PYTHON) -m tavdcc.records code31 $(COMMIT) $(RECORDS)/code31 > records/code31.md.new || exit 1; mv records/code31.md.new records/code31.md; exit $$status
 
-code0:
+code0: layout
 	signoff sim records/tavdcc_records.toml tuning --corner ff_cold --samples 20 -j $(JOBS) --out $(RECORDS)/code0; \
-	status=$$?; $(PYTHON) -m tavdcc.records code0 $(COMMIT) $(RECORDS)/code0 > records/code0.md || exit 1; exit $$status
+	status=$$?; $(PYTHON) -m tavdcc.records code0 $(COMMIT) $(RECORDS)/code0 > records/code0.md.new || exit 1; mv records/code0.md.new records/code0.md; exit $$status
 
 # Fast and hot at low supply is ff_cold moved to 85 C and 3.0 V
-crossings:
+crossings: layout
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 	  --out $(RECORDS)/crossings; first=$$?; \
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_cold --at temp=85 --at vdd=3.0 --samples 0 -j $(JOBS) \
 	  --out $(RECORDS)/crossings_fast_hot_low; second=$$?; \
 	$(PYTHON) -m tavdcc.records crossings $(COMMIT) $(RECORDS)/crossings $(RECORDS)/crossings_fast_hot_low \
-	  > records/crossings.md || exit 1; [ $$first -eq 0 ] && [ $$second -eq 0 ]
+	  > records/crossings.md.new || exit 1; mv records/crossings.md.new records/crossings.md; [ $$first -eq 0 ] && [ $$second -eq 0 ]
 
 records: codes_corners code31 code0 crossings
