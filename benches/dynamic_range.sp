@@ -23,8 +23,8 @@ Vc0 c0 0 0
 X1 vdd iref c4 c3 c2 c1 c0 inp inn out cm filter_bench
 Ep inp sp cm 0 1
 En inn sn cm 0 1
-Vsp sp 0 dc 0 ac 0.5 sin(0 0.1 1meg)
-Vsn sn 0 dc 0 ac 0.5 180 sin(0 -0.1 1meg)
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac 0.5 180
 
 .control
 * The default sparse solver, since KLU breaks .noise
@@ -54,23 +54,6 @@ while k < length(gain)
 end
 let fin = 1e3*floor(real(frequency[peak])/1e3 + 0.5)
 set fin_text = "$&fin"
-let step = 1/(fin*256)
-let stop = 18/fin
-let start = 9.5/fin
-set start_text = "$&start"
-set step_text = "$&step"
-set stop_text = "$&stop"
 echo "$fin_text" > dr_fin.txt
-
-* AMPLITUDE STEPS
-* Six fixed peak differential amplitudes, meant to bracket 1% THD at every corner
-echo "0.05 0.1 0.15 0.25 0.4 0.6" > dr_amplitudes.txt
-foreach amplitude 0.05 0.1 0.15 0.25 0.4 0.6
-  let half = $amplitude/2
-  let minus = -half
-  alter @vsp[sin] = [ 0 $&half $fin_text ]
-  alter @vsn[sin] = [ 0 $&minus $fin_text ]
-  tran $step_text $stop_text $start_text $step_text
-  wrdata dr_tran_{$amplitude}.txt i(vs)
-end
+* The input steps run one by one from the settled state (dynamic_range_step)
 .endc

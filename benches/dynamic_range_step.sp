@@ -1,4 +1,4 @@
-dynamic_range_step: tavdcc at one input amplitude at f0, mid code, for the bisection of the 1% point
+dynamic_range_step: tavdcc at one input amplitude at f0, mid code, for the steps and the bisection of the 1% point
 .include ../cells/tune_dac.spice
 .include ../cells/tavdcc.spice
 .include filter_bench.inc
@@ -28,7 +28,7 @@ Vsn sn 0 dc 0 sin(0 {-amplitude/2} {fin})
 
 .control
 save i(vs)
-* The same window as the fixed steps
+* 9.5 periods to settle, then 8 periods and a little to spare
 let step = 1/(fin*256)
 let stop = 18/fin
 let start = 9.5/fin

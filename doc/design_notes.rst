@@ -106,6 +106,15 @@ Whole filter
   uic, so a power-up from zero cannot share a deck with them. The function bench finds f0 in a deck of
   its own (function_f0) and then starts from zero.
 
+- **Bench time past the CI budget.** With the extracted core the function bench took 19 minutes at tt
+  and the dynamic_range bench 17 (signoff sim, one corner, commit f528843). Two filters in one transient
+  share every time step that either one's wake-up needs: the two starts from zero took 7.6 minutes
+  together and 2.9 and 3.0 minutes each alone, and the two forced starts about 10 minutes together. The
+  dynamic_range bench's 0.6 V step, past the class-A clip, took 8 minutes alone and lies above the
+  bracket that the bisection refines. Each start of the function bench is now a deck of one filter, and
+  the two of each kind run side by side, one thread each; the dynamic_range steps run one by one and end
+  at the first over 1%. The function bench now takes 7 minutes at tt and the dynamic_range bench 8.5, with the same figures.
+
 - **VCMO loaded by the input driver.** A first function bench referred its drivers' negative
   terminals to VCMO, so the input currents, the integrator current of C1 and C2 among them, returned
   through VCMO's follower, which sinks only 8 uA. The common mode then oscillated between 0.9 and

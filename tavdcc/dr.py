@@ -9,6 +9,8 @@ from .spectrum import MeasurementError, harmonics, read_value, read_wrdata, rms_
 PERIODS = 8
 ONE_PERCENT_DB = -40.0
 BAND = (1e5, 1e7)
+# Peak differential input steps, in rising order; the first lies well under 1% THD at every corner
+FIXED_STEPS = (0.15, 0.25, 0.4, 0.6)
 # Halvings of the bracket around the 1% point after the fixed steps
 BISECTIONS = 3
 # Bisection amplitudes are rounded to this, so that each names its own file
@@ -155,6 +157,34 @@ def bracket(steps, distortion):
     return float(steps[above[0] - 1]), float(steps[above[0]])
 
 
+def run_step(folder, simulate_step, amplitude, frequency, steps):
+    """One input step: its run, kept as dr_tran_AMPLITUDE.txt and listed in dr_amplitudes.txt; its THD."""
+    run = folder / "dr_tran_step.txt"
+    run.unlink(missing_ok=True)
+    simulate_step(amplitude, frequency)
+    if not run.exists():
+        raise MeasurementError(f"the step at {amplitude:g} V left no run")
+    run.rename(folder / f"dr_tran_{amplitude:g}.txt")
+    steps.append(amplitude)
+    (folder / "dr_amplitudes.txt").write_text(" ".join(f"{step:g}" for step in steps) + "\n")
+    return step_figures(folder, frequency, amplitude)[1]
+
+
+def step_up(folder, simulate_step, fixed=FIXED_STEPS):
+    """The fixed input steps in rising order, up to the first at or over 1% THD.
+
+    The steps past the clip are the slowest runs and say nothing of the 1% point, so the
+    first step over it ends the climb; at most len(fixed) runs. simulate_step(amplitude,
+    frequency) must write the run of that step as dr_tran_step.txt.
+    """
+    frequency = read_value(folder / "dr_fin.txt")
+    steps = []
+    for amplitude in sorted(fixed):
+        if run_step(folder, simulate_step, amplitude, frequency, steps) >= ONE_PERCENT_DB:
+            break
+    return steps
+
+
 def refine(folder, simulate_step, count=BISECTIONS):
     """Halve the bracket around the 1% point a fixed number of times.
 
@@ -171,15 +201,7 @@ def refine(folder, simulate_step, count=BISECTIONS):
         middle = AMPLITUDE_GRID * round((low + high) / 2 / AMPLITUDE_GRID)
         if middle <= low or middle >= high:
             break
-        run = folder / "dr_tran_step.txt"
-        run.unlink(missing_ok=True)
-        simulate_step(middle, frequency)
-        if not run.exists():
-            raise MeasurementError(f"the step at {middle:g} V left no run")
-        run.rename(folder / f"dr_tran_{middle:g}.txt")
-        steps.append(middle)
-        distortion.append(step_figures(folder, frequency, middle)[1])
-        (folder / "dr_amplitudes.txt").write_text(" ".join(f"{step:g}" for step in steps) + "\n")
+        distortion.append(run_step(folder, simulate_step, middle, frequency, steps))
     return steps
 
 

@@ -8,7 +8,8 @@ PERIODS = 25
 HIGH_PERIODS = 114
 TONE_VOLTS = 0.1
 # Files and their columns, in the decks' order of filters
-RUNS = (("function_tran.txt", ("ramp", "late_iref")), ("function_forced.txt", ("from_vdd", "from_vss")))
+RUNS = (("function_tran.txt", ("ramp",)), ("function_late.txt", ("late_iref",)),
+        ("function_forced.txt", ("from_vdd",)), ("function_forced_vss.txt", ("from_vss",)))
 STARTS = tuple(start for _, starts in RUNS for start in starts)
 
 

@@ -39,16 +39,18 @@ FAILED = ("Transient op started", "simulation(s) aborted", "Error", "error:", "D
 SETTLED_VOLTS = 2e-3
 SETTLE_NODES = ("cm", "x1.x1.v1", "x1.x1.v2", "x1.x1.vg1", "x1.x1.vg2")
 SETTLE_CHECK_S = 10e-6
-# Bench nodes on the filter's pins, named so in every deck, with the instance's number where a deck has several
+# Bench nodes on the filter's pins, named so in every deck that starts from the settled state
 PINS = ("iref", "cm")
 # Deck name and the module that measures its files
 MEASURES = {"tuning": "tuning", "thd": "thd", "dynamic_range": "dr", "function": "function"}
 # Decks run before a bench's own, from the settled state; the bench's own deck then
 # starts from zero with no .nodeset, since ngspice takes nodesets as the state at time zero under uic
 BEFORE = {"function": "function_f0"}
-# Decks run after a bench's own, from the settled state of each listed filter instance
-AFTER = {"function": ("function_forced", ("x1", "x2"))}
-# Decks of one more input step each, from the settled state, for measures that refine their own steps
+# Decks run beside a bench's own, at the same time and from the same files
+BESIDE = {"function": ("function_late",)}
+# Decks run after a bench's own, together, from the settled state
+AFTER = {"function": ("function_forced", "function_forced_vss")}
+# Decks of one input step each, from the settled state, for measures that choose their own steps
 STEPS = {"dynamic_range": "dynamic_range_step"}
 # Benches of the core alone, with no settled state of the filter
 BLOCKS = ("conveyor",)
@@ -146,22 +148,36 @@ def deck(name, includes, folder, code=None):
 
 def simulate(path, folder):
     """Run ngspice on a deck in the run folder; any sign of failure raises."""
-    log = folder / f"{path.stem}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {done.returncode} on {path.name}, see {log}")
-    for sign in FAILED:
-        if sign in text:
-            raise MeasurementError(f"'{sign}' in {log}")
-    return text
+    return simulate_together([path], folder)
 
 
-def nodesets(path, instances=("x1",)):
+def simulate_together(paths, folder):
+    """Run ngspice on several decks at once, one process and one thread each; any sign of failure
+    in any of them raises once all have ended. Their logs, in the order given."""
+    runs = []
+    for path in paths:
+        log = folder / f"{path.stem}.log"
+        handle = open(log, "w")
+        runs.append((path, log, handle, subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
+                                                         stdout=handle, stderr=subprocess.STDOUT)))
+    texts = []
+    failures = []
+    for path, log, handle, process in runs:
+        code = process.wait()
+        handle.close()
+        text = log.read_text(errors="replace")
+        texts.append(text)
+        if code != 0:
+            failures.append(f"ngspice exited with {code} on {path.name}, see {log}")
+        failures += [f"'{sign}' in {log}" for sign in FAILED if sign in text]
+    if failures:
+        raise MeasurementError("; ".join(failures))
+    return "".join(texts)
+
+
+def nodesets(path):
     """The final voltage of every node inside the filter instance X1, and of its reference and VCMO
-    pins, as .nodeset lines for each instance.
+    pins, as .nodeset lines.
 
     The bench's reference node needs one too: Newton's method from zero there, with 50 uA forced
     into a diode that is still off, ends in NaN at ff_cold.
@@ -184,13 +200,9 @@ def nodesets(path, instances=("x1",)):
         if np.ptp(column) > SETTLED_VOLTS:
             raise MeasurementError(f"{node} still moves {np.ptp(column) * 1e3:.1f} mV at the end of {path.name}")
     lines = []
-    for number, instance in enumerate(instances, 1):
-        suffix = "" if len(instances) == 1 else str(number)
-        for name, value in zip(names, data[-1]):
-            if name.startswith("x1.") and "#" not in name:
-                lines.append(f".nodeset v({instance}{name[2:]})={value:.6g}")
-            elif name in PINS:
-                lines.append(f".nodeset v({name}{suffix})={value:.6g}")
+    for name, value in zip(names, data[-1]):
+        if (name.startswith("x1.") and "#" not in name) or name in PINS:
+            lines.append(f".nodeset v({name})={value:.6g}")
     if not lines:
         raise MeasurementError(f"{path} has no node inside X1")
     return lines
@@ -241,14 +253,12 @@ def run(bench, folder, header, netlist, pdk_root, code=None):
         simulate(deck(BEFORE[bench], includes + [settled], folder), folder)
         frequency = read_value(folder / f"{bench}_fin.txt")
         fin.write_text(f".param fin = {frequency:.12g}\n")
-        text = simulate(deck(bench, includes + [fin], folder), folder)
+        decks = [deck(name, includes + [fin], folder) for name in (bench,) + BESIDE.get(bench, ())]
+        text = simulate_together(decks, folder)
     else:
         text = simulate(deck(bench, includes + [settled], folder, code), folder)
     if bench in AFTER:
-        name, instances = AFTER[bench]
-        each = folder / "nodeset_each.inc"
-        each.write_text("\n".join(nodesets(folder / "startup.txt", instances)) + "\n")
-        text += simulate(deck(name, includes + [fin, each], folder), folder)
+        text += simulate_together([deck(name, includes + [fin, settled], folder) for name in AFTER[bench]], folder)
     results = figures(text)
     module = import_module(f"tavdcc.{MEASURES[bench]}")
     if bench in STEPS:
@@ -258,6 +268,7 @@ def run(bench, folder, header, netlist, pdk_root, code=None):
             step.write_text(f".param amplitude = {amplitude:.12g}\n.param fin = {frequency:.12g}\n")
             simulate(deck(STEPS[bench], includes + [settled, step], folder), folder)
 
+        module.step_up(folder, simulate_step)
         module.refine(folder, simulate_step)
     results.update(module.measure(folder))
     return results

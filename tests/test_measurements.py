@@ -211,6 +211,55 @@ def one_percent_of(folder, f):
     return dr.one_percent_amplitude(steps, outputs, distortion)
 
 
+def climb(folder, f, curve):
+    (folder / "dr_fin.txt").write_text(f"{f}\n")
+    asked = []
+
+    def simulate_step(amplitude, frequency):
+        assert frequency == pytest.approx(f)
+        asked.append(amplitude)
+        write_step(folder, "dr_tran_step.txt", f, amplitude, curve)
+    return simulate_step, asked
+
+
+def test_fixed_steps_stop_at_the_first_over_one_percent(tmp_path):
+    simulate_step, asked = climb(tmp_path, 1.9e6, smooth)
+    steps = dr.step_up(tmp_path, simulate_step, (0.4, 0.15, 0.6, 0.25))
+    # 0.4 is over 1% at a crossing of 0.3, so 0.6 is never run
+    assert asked == [0.15, 0.25, 0.4]
+    assert dr.read_steps(tmp_path) == steps == asked
+    assert dr.refine(tmp_path, simulate_step)[-3:] == pytest.approx([0.325, 0.2875, 0.3062], abs=1e-4)
+    assert one_percent_of(tmp_path, 1.9e6) == pytest.approx(30e-6, rel=5e-3)
+
+
+def test_fixed_steps_stop_at_a_collapsed_step(tmp_path):
+    simulate_step, asked = climb(tmp_path, 1.2e6, clipped)
+    dr.step_up(tmp_path, simulate_step)
+    assert asked == [0.15, 0.25, 0.4]
+
+
+def test_fixed_steps_that_never_cross_leave_no_bracket(tmp_path):
+    simulate_step, asked = climb(tmp_path, 1.9e6, smooth)
+    dr.step_up(tmp_path, simulate_step, (0.05, 0.1, 0.15))
+    assert asked == [0.05, 0.1, 0.15]
+    with pytest.raises(MeasurementError):
+        dr.refine(tmp_path, simulate_step)
+
+
+def test_fixed_steps_over_one_percent_from_the_first_fail(tmp_path):
+    simulate_step, asked = climb(tmp_path, 1.9e6, smooth)
+    dr.step_up(tmp_path, simulate_step, (0.5, 0.6))
+    assert asked == [0.5]
+    with pytest.raises(MeasurementError):
+        dr.refine(tmp_path, simulate_step)
+
+
+def test_fixed_step_that_left_no_run_fails(tmp_path):
+    climb(tmp_path, 1.9e6, smooth)
+    with pytest.raises(MeasurementError):
+        dr.step_up(tmp_path, lambda amplitude, frequency: None)
+
+
 def test_bisection_narrows_a_smooth_crossing(tmp_path):
     f = 1.9e6
     simulate_step, asked = start_bisection(tmp_path, f, [0.1, 0.25, 0.4, 0.6], smooth)
@@ -370,8 +419,8 @@ def test_function_fails_when_a_start_leaves_the_filter_dead(tmp_path, dead):
 
 def test_function_fails_on_a_missing_column(tmp_path):
     write_function(tmp_path, 1.9e6, 13.6e-6, 3.4e-6, 136e-6)
-    data = np.loadtxt(tmp_path / "function_forced.txt")
-    np.savetxt(tmp_path / "function_forced.txt", data[:, :2])
+    data = np.loadtxt(tmp_path / "function_forced_vss.txt")
+    np.savetxt(tmp_path / "function_forced_vss.txt", data[:, :1])
     with pytest.raises(MeasurementError):
         function.measure(tmp_path)
 

@@ -26,13 +26,6 @@ def test_nodesets_of_a_settled_run(tmp_path):
     assert not any("#" in line or "v(inp)" in line for line in lines)
 
 
-def test_nodesets_name_the_pins_of_each_instance(tmp_path):
-    write_startup(tmp_path / "s.txt")
-    lines = run.nodesets(tmp_path / "s.txt", ("x1", "x2"))
-    assert ".nodeset v(x2.x1.v1)=0.2" in lines
-    assert ".nodeset v(cm1)=0.1" in lines and ".nodeset v(cm2)=0.1" in lines
-
-
 def test_nodesets_refuse_a_run_still_moving(tmp_path):
     write_startup(tmp_path / "s.txt", drift=0.05)
     with pytest.raises(MeasurementError):
@@ -72,6 +65,18 @@ def test_simulate_fails_on_an_ngspice_error(tmp_path):
     path.write_text("bad deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nosuchnode)\n.endc\n.end\n")
     with pytest.raises(MeasurementError):
         run.simulate(path, tmp_path)
+
+
+def test_decks_run_together_fail_when_one_fails(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("good deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    bad = tmp_path / "bad.sp"
+    bad.write_text("bad deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nosuchnode)\n.endc\n.end\n")
+    assert "v(a) = 1" in run.simulate_together([good], tmp_path).replace("1.000000e+00", "1")
+    for order in ([good, bad], [bad, good]):
+        with pytest.raises(MeasurementError, match="bad"):
+            run.simulate_together(order, tmp_path)
+    assert (tmp_path / "good.log").exists() and (tmp_path / "bad.log").exists()
 
 
 def test_main_fails_without_its_environment(monkeypatch):

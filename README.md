@@ -118,8 +118,11 @@ its nets, and the runner hands each deck the list of fingers to probe (the thd b
 sense currents, the conveyor bench's Z-leg margin) and the dynamic_range bench the map back to the
 schematic's names for its noise groups.
 
-The dynamic_range bench steps the input through six fixed amplitudes and then halves the bracket of
-the 1% THD point three times. The measurement code in `tavdcc/` reads what the decks write, and `tests/`
+The dynamic_range bench steps the input up through fixed amplitudes (0.15, 0.25, 0.4 and 0.6 V peak
+differential), stops at the first whose THD passes 1%, and then halves the bracket of the 1% point
+three times. The function bench starts four filters, one a run: a supply ramp with the code set late
+and a ramp with the reference late run side by side from zero, then V1 and V2 let go from VDD and
+from VSS. The measurement code in `tavdcc/` reads what the decks write, and `tests/`
 holds its tests.
 
 ## Records
