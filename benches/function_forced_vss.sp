@@ -4,10 +4,14 @@ function_forced_vss: tavdcc passes f0 and rejects 4.56 f0 after V1 and V2 are le
 .include filter_bench.inc
 
 * START
-* The supply is up and the filter settled, but for V1 and V2, which the
-* operating point holds at VSS and the transient lets go at time zero.
+* The filter starts from its settled state. Bench switches from V1 and V2 to VSS close
+* 10 ns later, hold both nodes at the rail for 3 us and open, so the filter is let go
+* from VSS at 3 us. Its operating point is the settled one, so no forced state is solved.
 * The start from VDD runs in function_forced beside it.
-.ic v(x1.x1.v1)=0 v(x1.x1.v2)=0
+Vhold hold 0 pwl(0 0 10n 1 3u 1 3.01u 0)
+S1 x1.x1.v1 0 hold 0 force
+S2 x1.x1.v2 0 hold 0 force
+.model force sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -35,17 +39,20 @@ Ep inp 0 value={v(cm) + 0.5*v(tones)}
 En inn 0 value={v(cm) - 0.5*v(tones)}
 
 .control
-save i(vs)
+save i(vs) v(x1.x1.v1) v(x1.x1.v2)
 
 * CENTRE FREQUENCY
 * fin comes from function_f0, which solves the settled operating point
 let high = 4.56*fin
 * TRANSIENT
-* From the operating point with V1 and V2 held
-* 30 us to settle, then 25 periods of f0 with a little to spare
+* From the settled operating point; 30 us to settle after the switches open,
+* then 25 periods of f0 with a little to spare
 let step = 1/(high*32)
-let stop = 30u + 25/fin
-let start = 29u
-tran $&step $&stop $&start $&step
+let stop = 33u + 25/fin
+* Kept from zero, for the held voltages below
+tran $&step $&stop 0 $&step
 wrdata function_forced_vss.txt i(vs)
+* V1 and V2 just before the switches open
+meas tran v1_held_vss_v find v(x1.x1.v1) at=2.9u
+meas tran v2_held_vss_v find v(x1.x1.v2) at=2.9u
 .endc

@@ -114,6 +114,12 @@ Whole filter
   bracket that the bisection refines. Each start of the function bench is now a deck of one filter, and
   the two of each kind run side by side, one thread each; the dynamic_range steps run one by one and end
   at the first over 1%. The function bench now takes 7 minutes at tt and the dynamic_range bench 8.5, with the same figures.
+  Alone, the start from VDD at ss_cold failed its operating point (a singular node inside conveyor B in
+  the forced state, then the transient fallback that the runner rejects; CI run of commit 79f0255), as
+  the note above warns. The forced starts now solve no forced state: each begins at the settled
+  operating point, bench switches of 100 ohm hold V1 and V2 at the rail for 3 us and open, and the
+  filter has 30 us to settle from there. The held voltages are printed: 2.95 V and 0.09 V at ss_cold,
+  where the filter then gives 13.33 dB from both rails (signoff sim of function at ss_cold).
 
 - **VCMO loaded by the input driver.** A first function bench referred its drivers' negative
   terminals to VCMO, so the input currents, the integrator current of C1 and C2 among them, returned
