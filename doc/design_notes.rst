@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note is a design failure met in the first cut, with its cause and the fix. Figures come from the
-schematic at tt unless a note says otherwise, from the bench it names. Figures of the present design come
-from the run of ``.ci/run`` on commit 0d295b1 on 2026-12-25; figures of an attempt that failed come from the
-run of that attempt.
+Each note is a design failure, with its cause and the fix. A note's figures come from the run that it
+names. Where a note names none, they come from the schematic at tt, from the run of ``.ci/run`` on commit
+0d295b1 on 2026-12-25 (the first cut). The present design's figures, with the drawn core extracted in both
+conveyors, are those of the README, from the run of ``.ci/run`` on commit d94201f; the section "THD and
+dynamic range attempts" ends with them.
 
 Reference and window
 --------------------
@@ -280,9 +281,10 @@ THD and dynamic range attempts
 ------------------------------
 
 Three changes of the circuit were made against THD and DR, in the order of the measured causes. Every
-figure below is from the schematic, from ``signoff sim`` of the named bench on the named commit, one
-corner a run, without mismatch samples unless a line says so. DR is the dynamic_range bench's present
-fixed-step measure, which lands about 1.2 dB below the output at 1% THD. The first cut (CI run of commit
+figure of the three attempts is from the schematic, from ``signoff sim`` of the named bench on the named
+commit, one corner a run, without mismatch samples unless a line says so. Their DR is the dynamic_range
+bench's fixed-step measure of that time, which lands about 1.2 dB below the output at 1% THD; the last
+table, from CI with the extracted core, bisects the 1% point. The first cut (CI run of commit
 0d295b1) had THD of -35.5, -31.7, -36.4 and -31.4 dB at tt, ss_cold, ss_hot and ff_cold, DR of 50.6 dB at
 tt and 48.1 dB at ss_cold, 62 nA of output noise at tt and 6.02 mW.
 
@@ -441,17 +443,56 @@ references 2.0 nA; at ss_hot 34.4, 21.6, 14.3, 9.9, 4.7 and 1.5 nA. Power 7.10 m
 The 20 fixed-seed mismatch samples at tt give THD from -54.2 to -38.4 dB, one of them (sample 15) above
 -40 dB. The attempt is kept.
 
-**Where THD and DR stand.** THD now meets -46 dB at tt, ss_cold (by 0.25 dB) and ss_hot, and the worst
-of the 20 mismatch samples misses -40 dB by 1.6 dB. At ff_cold it is -42.7 dB:
+**Where THD and DR stood on the schematic.** THD met -46 dB at tt, ss_cold (by 0.25 dB) and ss_hot, and the worst
+of the 20 mismatch samples missed -40 dB by 1.6 dB. At ff_cold it was -42.7 dB:
 five terms lie between -48 and -52 dBc at OUT (B's pair, B's X node, both copy paths, A's pair) and add
 nearly in phase, and none of the levers tried moves more than one of them. ff_cold has the largest K, so
-every branch current is largest there. DR meets 58 dB only at ff_cold. At ss_hot the 1% point is conveyor
+every branch current is largest there. DR met 58 dB only at ff_cold. At ss_hot the 1% point is conveyor
 B's class-A clip at about 30 uA peak (21 uA rms), so 58 dB needs 27 nA of noise, and B's copies alone give
 34 nA. Their noise falls only as the square root of IX while the clip rises with IX, so DR grows as
 10 log of IX: 4.4 dB needs 2.8 times the IX, about 8 mW more at tt. Degeneration of the NMOS mirrors,
 the other lever, is capped by the window at ss_cold (270 ohm already clipped conveyor A there). DR at
-ss_hot therefore stays short at 7.2 mW and 3.0 V with class A, and the rows stay pending with these
-figures.
+ss_hot therefore stays short at 7.2 mW and 3.0 V with class A, and both rows stay pending.
+
+**With the extracted core (CI run of commit d94201f).** The same circuit as attempt 3, with the drawn core
+extracted in both conveyors and the dynamic_range bench's 1% point bisected:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, extracted core
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - THD, dB; HD2, HD3, dBc (thd)
+     - -54.2; -59.9, -56.6
+     - -45.96; -64.3, -46.4
+     - -53.5; -60.6, -54.9
+     - -42.9; -43.2, -56.6
+   * - noise, nA; 1% current, uA peak; DR, dB
+     - 53.7; 57.4; 57.6
+     - 53.7; 61.4; 58.2
+     - 43.8; 36.8; 55.5
+     - 66.4; 94.0; 60.0
+   * - noise target (1% current rms over 891), nA
+     - 45.5
+     - 48.7
+     - 29.2
+     - 74.6
+   * - stack_headroom, V; device, instant
+     - 0.074; A's XMinput1, 8.4 us
+     - 0.073; A's XMpzb, 7.8 us
+     - 0.056; A's XMpzb, 14.8 us
+     - 0.014; A's XMinput1, 4.4 us
+
+Noise by group at tt: copies of B 38.5, conveyor A 29.3, followers of B 19.1, pair B 11.6, pair A 6.7,
+references 2.2 nA; at ss_hot 33.7, 21.3, 14.2, 9.9, 4.7 and 1.7 nA. Power 7.10 mW at tt. The 20 fixed-seed
+mismatch samples at tt give THD from -55.5 to -41.2 dB, so thd_mismatch is met. THD misses -46 dB at
+ff_cold by 3.1 dB and at ss_cold by 0.04 dB, where HD3 from conveyor A's X node sets it; DR misses 58 dB at
+tt by 0.4 dB and at ss_hot by 2.5 dB. Both rows stay pending with these figures, for the causes above. Against
+attempt 3's schematic figures with fixed steps, DR rose by 1.3 to 1.9 dB, from the bisection and the
+extracted core together (the runs do not separate them), and THD moved by 1.4 dB or less.
 
 **Window bottom from a stale replica.** The cm_ref_dc bench checks the window's bottom against a replica of
 the conveyor's Z-leg NMOS stack at the peak X current. Its devices were still the first cut's (36/0.5 um

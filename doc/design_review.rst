@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before design by readers who had no part in it. They worked concrete cases by hand
 with the kit's model parameters and ran no simulation. A second reading of the changed plan added R11 to R15,
-and a later reading added S1 to S3. Each finding below keeps its failing case, the change made, and the test
-or run that covers it, with its result where it has been run. Results name the bench and the corner; all of
-them come from the schematic (no block is drawn yet), from the run of ``.ci/run`` on commit 0d295b1 on
-2026-12-25 unless a row says otherwise.
+and a later reading added S1 to S3. The review of the first cut added C1 to C6, the crossings among them, and
+the two reviews of the plan's section on THD and DR after the first cut added F1 to F5 and G1 to G5. Each
+finding below keeps its failing case, the change made, and the test or run that covers it, with its result
+where it has been run. Results name the bench and the corner. Unless a row says otherwise they come from the
+run of ``.ci/run`` on commit d94201f on 2026-12-25, in which every filter bench and the conveyor bench
+simulated the drawn core, extracted, in both conveyors, and the other blocks as schematics; the block benches
+pair_dc, cm_ref_dc, dac_dc, bias_dc and buffer_loop simulate schematics only.
 
 .. list-table::
    :header-rows: 1
@@ -21,37 +24,37 @@ them come from the schematic (no block is drawn yet), from the run of ``.ci/run`
      - Class-A X stage clips at ff_cold, mid code: the VG1 device carried 206 uA peak against a fixed 150 uA bias.
      - blocker
      - The channel window hangs from VG2 through a replica, and IX comes from a pair-sized replica, so IX scales with K.
-     - thd bench prints ``sense_min_ua`` (least sense-device current over a period, above zero) at every corner. At tt the least sense current is 8.9 uA (own row sense_current). At ss_cold, ss_hot and ff_cold it is 4.0, 1.9 and 22.4 uA. In one of the 20 mismatch samples at tt it falls to 0.05 nA, so the X stage nearly cuts off (design notes, THD).
+     - thd bench prints ``sense_min_ua`` (least sense-device current over a period, above zero) at every corner (own row sense_current). It is 25.8, 27.9, 14.8 and 47.2 uA at tt, ss_cold, ss_hot and ff_cold, and at least 8.7 uA over the 20 mismatch samples at tt. The first cut gave 8.9 uA at tt and 0.05 nA in one sample.
    * - R2
      - Mobility reduction leaves HD2 in pair A, about -33 dB at OUT with a 1.2 V mean overdrive.
      - blocker
      - Pairs run at the lowest overdrive that keeps triode, about 0.5 V at VCMO.
-     - pair_dc bench prints the cross term at every corner. thd bench prints ``hd2_dbc``. The cross term is +3.3 uA/V2 at tt against a K of 647 uA/V2. HD2 is -35.8 dBc at tt, and the thd row is pending with its cause in the design notes.
+     - pair_dc bench prints the cross term at every corner. thd bench prints ``hd2_dbc``. The cross term is +3.3 uA/V2 at tt against a K of 647 uA/V2. HD2 is -59.9, -64.3, -60.6 and -43.2 dBc at tt, ss_cold, ss_hot and ff_cold (-35.8 dBc at tt in the first cut); the thd row is pending at ff_cold and ss_cold with its cause in the design notes.
    * - R3
      - The output noise budget did not close bottom-up (28 to 48 nA, DR 53 to 56 dB).
      - blocker
      - Bottom-up noise table, follower tails of 40 uA, degenerated PMOS copies, C1 and C2 raised to 15.4 and 12.6 pF in the plan, 13.9 pF each in the first cut for Q.
-     - dynamic_range bench prints the noise of each group. At tt the output noise is 62 nA: copies of B 43, conveyor A 31, followers of B 28, pair B 13, pair A 6 and references 6 nA. The dynamic_range rows are pending.
+     - dynamic_range bench prints the noise of each group. At tt the output noise is 53.7 nA: copies of B 38.5, conveyor A 29.3, followers of B 19.1, pair B 11.6, pair A 6.7 and references 2.2 nA (62 nA in the first cut). The dynamic_range row is pending at tt and ss_hot (F1).
    * - R4
      - The conveyor bench held Z at 0 V, which leaves the NMOS copy at zero VDS and reads a gain of 0.5.
      - blocker
      - Z outputs held at their operating voltages, Y at VCMO, the pair on at mid-code gates, P driven through 25 ohm.
-     - conveyor bench prints both single-path gains and the least Z-leg margin. At tt the least Z-leg margin is 0.091 V and the single-path gains are 0.998 and 1.002 (own row z_leg_margin).
+     - conveyor bench prints both single-path gains and the least Z-leg margin. The least Z-leg margin is 0.132, 0.180, 0.139 and 0.125 V at tt, ss_cold, ss_hot and ff_cold (own row z_leg_margin), and the single-path gains at tt are 0.998 and 1.000.
    * - R5
      - A state with both X stages cut off gives zero output and no restoring force, and VG1 lagged VG2 at power-up.
      - major
      - VG2 is driven by a buffer matched to VG1's. Start-up clamps pull V1 and V2 back from either rail (S1). The function bench starts from a supply ramp at every corner.
-     - function_corners. A run from forced node voltages at ff_cold. The function bench now starts four filters at every corner: a supply ramp, a reference arriving 5 us after the supply ramp ends, and V1 and V2 let go from VDD and from VSS with the supply up. At tt all four give 12.97 dB, at ss_cold and ss_hot 12.99 dB, at ff_cold 12.84 dB, so function_corners is met at every corner. Before the low-side clamps the start from VSS gave 2.5 dB at ff_cold (S1).
+     - function_corners. A run from forced node voltages at ff_cold. The function bench starts four filters at every corner, one a run: a supply ramp with the code set late, a reference arriving 5 us after the supply ramp ends, and V1 and V2 held at VDD and at VSS for 3 us by bench switches and let go. All four give 13.35, 13.33, 13.28 and 13.39 dB at tt, ss_cold, ss_hot and ff_cold, so function_corners is met at every corner. Before the low-side clamps the start from VSS gave 2.5 dB at ff_cold (S1).
    * - R6
      - Gate coupling of pair A's channel charge into VG1 and VG2 gives HD2 of -52 to -46 dB.
      - major
      - Matched buffers for VG1 and VG2, equal isolation and decoupling, a tie of at least 10 pF.
-     - thd bench prints the f0 component of v(VG1) - v(VG2). At tt the f0 component of v(VG1) - v(VG2) is 0.084 mV at 0.5 Vpp.
+     - thd bench prints the f0 component of v(VG1) - v(VG2). At 0.5 Vpp it is 0.029, 0.019, 0.071 and 0.025 mV at tt, ss_cold, ss_hot and ff_cold.
    * - R7
      - A 50 ohm source gives -49 dB of HD2 and moves f0 by -5 to -9%.
      - major
      - At most 25 ohm per pin, and every bench uses 25 ohm. X impedance at most 10 ohm at f0.
-     - thd at ss_cold and ff_cold, tuning at every corner. THD is -31.7 dB at ss_cold and -31.4 dB at ff_cold, pending with the thd row. Tuning and q_mid are met at every corner. The X impedance is 11.3, 10.0 and 15.6 ohm at tt, ss_cold and ss_hot against the 10 ohm budget, pending.
+     - thd at ss_cold and ff_cold, tuning at every corner. THD is -45.96 dB at ss_cold and -42.9 dB at ff_cold, pending with the thd row. Tuning and q_mid are met at every corner. The X impedance (own row x_impedance) is 8.9, 8.3, 14.8 and 6.8 ohm at tt, ss_cold, ss_hot and ff_cold, pending at ss_hot.
    * - R8
      - The tuning span was 3.3, not 2.5, so f0 at code 0 reached 0.80 MHz at ff_cold.
      - major
@@ -61,22 +64,22 @@ them come from the schematic (no block is drawn yet), from the run of ``.ci/run`
      - The X impedance lags each device's current, so Q reached 1.26 to 1.34 at ff_cold.
      - major
      - Conveyor bandwidth 50 MHz at ss, follower 100 MHz, X impedance 10 ohm, design Q 0.90.
-     - q_mid at every corner, conveyor bench with the pair on. Q is 0.985 at tt. Q is 0.991 at ss_cold, 0.983 at ss_hot and 0.994 at ff_cold, and the conveyor bandwidth is 150 to 183 MHz.
+     - q_mid at every corner, conveyor bench with the pair on. Q is 1.003, 0.998, 1.002 and 1.003 at tt, ss_cold, ss_hot and ff_cold, and the conveyor bandwidth of the extracted core is 281 to 300 MHz.
    * - R10
      - function_typical needs Q of at least 0.91 at tt. A pair device wider than 10 um leaves the model's range.
      - minor
      - Design Q rises to about 1.0 with the conveyor phase. Pair devices use two fingers.
-     - function at tt. function_typical is 12.97 dB at tt against 12 dB.
+     - function at tt. function_typical is 13.35 dB at tt against 12 dB.
    * - R11
      - No headroom for the X and Z stacks at the lowest V2 at ss_cold (the ZB leg cut at 0.24 V of input).
      - blocker
      - VBOT is a replica of the stack at its peak current, series sensing, VG1 at the top code raised to VDD - 0.1 V.
-     - thd bench prints the least vds - vdsat of the X-stage and Z-leg devices over a period. At tt the least vds - vdsat is -0.039 V, in the Z-leg PMOS copies, and the largest |v(X1) - v(X2)| is 2.1 mV. Own row stack_headroom, pending.
+     - thd bench prints the least vds - vdsat of the X-stage and Z-leg devices over a period, and names the device and the instant. It is 0.074, 0.073, 0.056 and 0.014 V at tt, ss_cold, ss_hot and ff_cold (own row stack_headroom, met), and at least 0.064 V over the 20 mismatch samples at tt. The first cut gave -0.039 V at tt.
    * - R12
      - A resistor drop for the half-window followed the resistor corner, so V2 passed VTOP at ff_cold.
      - major
      - VCMO from VTOP and VBOT through a ratio of equal resistors.
-     - cm_ref_dc bench prints VTOP, VBOT and VCMO at every corner. At tt VTOP, VBOT and VCMO are 1.560, 0.741 and 1.242 V. At ss_cold they are 1.268, 0.721 and 0.952 V, at ss_hot 1.372, 0.710 and 1.074 V, and at ff_cold 1.752, 0.788 and 1.415 V. VCMO - 0.33 V lies 0.099 V below VBOT at ss_cold (own row window_bottom, pending).
+     - cm_ref_dc bench prints VTOP, VBOT and VCMO at every corner, VBOT from a replica of the conveyor's own Z-leg stack. At ss_cold VTOP, VBOT and VCMO are 1.268, 0.559 and 0.952 V, and at ff_cold 1.752, 0.607 and 1.415 V. The window bottom's margin is 0.346, 0.063, 0.197 and 0.478 V at tt, ss_cold, ss_hot and ff_cold (own row window_bottom, met). The first cut's stale replica gave -0.099 V at ss_cold (design notes, window bottom from a stale replica).
    * - R13
      - The body effect between VTOP and VCMO makes r about 3, not 2.5, so the noise rose to 25 nA.
      - major
@@ -86,7 +89,7 @@ them come from the schematic (no block is drawn yet), from the run of ``.ci/run`
      - At code 31 the peak channel current exceeded a K-only IX, so the X stages cut off at the top code.
      - major
      - IX from a replica with its gate at VG1 and the half-window across its channel.
-     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. sense_min_ua as for R1. At code 31 and 0.5 Vpp at f0 (bench thd_code31, ``make code31``, commit deb64d4) the least sense current is 22.7 uA at tt (f0 3.66 MHz) and 43.1 uA at ff_cold (7.10 MHz), so the X stages do not cut off at the top code. THD there is -44.2 dB at tt and -37.6 dB at ff_cold, and the least stack margin -0.032 and -0.003 V, from the Z-leg PMOS copies in triode as at mid code (stack_headroom, pending). At mid code the output collapses at 0.4 V peak differential (design notes).
+     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. sense_min_ua as for R1. At code 31 and 0.5 Vpp at f0 (bench thd_code31, ``make code31``, schematic, commit deb64d4, after the first of the THD attempts) the least sense current is 22.7 uA at tt (f0 3.66 MHz) and 43.1 uA at ff_cold (7.10 MHz), so the X stages do not cut off at the top code. THD there is -44.2 dB at tt and -37.6 dB at ff_cold, and the least stack margin -0.032 and -0.003 V, from the Z-leg PMOS copies in triode as at mid code (stack_headroom, pending). At mid code the output collapses at 0.4 V peak differential (design notes).
    * - R15
      - Two buffers at 3 mV offset sigma move f0 at code 0 by 7.5% at 3.6 V.
      - minor
@@ -95,13 +98,13 @@ them come from the schematic (no block is drawn yet), from the run of ``.ci/run`
    * - S1
      - With V1 and V2 near VDD (late IREF, or the end of an overload) both X stages are cut off and the loop can stay dead.
      - major
-     - A PMOS clamp from each of V1 and V2 to VSS with its gate at VCMO, which conducts only about |VTP| above VCMO, so it pulls a node back into the window and leaks 0.2 pA in normal operation. The mirror case, V1 and V2 near VSS, floors both X stages and held the filter dead at ff_cold, so an NMOS clamp from VDD into each node, gated by the window top VTOP, conducts only about VTN below VTOP. The function figure is the worst of four starts, two of them with V1 and V2 let go from a rail and one with a late reference.
+     - A PMOS clamp from each of V1 and V2 to VSS with its gate at VCMO, which conducts only about one PMOS threshold above VCMO, so it pulls a node back into the window and leaks 0.2 pA in normal operation. The mirror case, V1 and V2 near VSS, floors both X stages and held the filter dead at ff_cold, so an NMOS clamp from VDD into each node, gated by the window top VTOP, conducts only about VTN below VTOP. The function figure is the worst of four starts, two of them with V1 and V2 let go from a rail and one with a late reference.
      - Fixed. Without the clamps the first whole-filter operating point found the dead state with V1 and V2 near 3.25 V. With the high-side clamps alone the start from VSS gave 2.5 dB at ff_cold. With both pairs all four starts give 12.97 dB at tt, 12.99 dB at ss_cold and ss_hot, and 12.84 dB at ff_cold.
    * - S2
      - The drawn core is held only to its 20 MHz bandwidth, so a layout that halves the conveyor bandwidth lifts Q at ff_cold to about 1.36 unseen.
      - major
      - The drawn core's gain row joins its configuration, and the filter benches run with the extracted core.
-     - Not built yet: the core is not drawn. Listed as pending.
+     - Built. ``signoff/dccii_core.toml`` holds the core's own conveyor_bandwidth (281 to 300 MHz extracted), and every filter bench and conveyor_gain in ``signoff/tavdcc.toml`` simulate the extracted core in both conveyors. Q at ff_cold is 1.003.
    * - S3
      - A VCMO midpoint between VTOP and VBOT widens the window with supply, so IX breaks the power row or the THD row.
      - major
@@ -127,3 +130,63 @@ them come from the schematic (no block is drawn yet), from the run of ``.ci/run`
      - minor
      - None. The pair_dc bench centres its channels at 0.833 VDD - 1.6 V (0.90 V at 3.0 V), while cm_ref gives 1.19 V at that crossing, and r falls as the channel voltage rises, so the bench overstates r there. A pair bench on cm_ref's own VCMO would settle it.
      - pair_dc at the crossings (``make crossings``, commit fa5bfc4). At the four corners pair_r_ratio is met (1.55 to 2.63).
+   * - C5
+     - dynamic_range at tt, first cut: the fixed steps jumped from 0.25 V to 0.4 V across the class-A clip and interpolated towards the collapsed output of the larger step, so the figure landed about 1.2 dB below the output at 1% THD.
+     - major
+     - The steps now rise through 0.15, 0.25, 0.4 and 0.6 V and stop at the first over 1%, and three bisections then halve the bracket; where the output falls across the last bracket the output of the step under 1% is taken.
+     - tests/test_measurements.py: a smooth curve that crosses 1% between two steps (bisected to 30 uA within 0.5%), a curve whose larger step collapses (the clip found at 32 to 34 uA against 25 uA from the fixed steps alone), steps that never cross, a first step already over 1%, a step that left no run. In CI the last bisection step lies at 0.306, 0.269, 0.306 and 0.306 V peak differential at tt, ss_cold, ss_hot and ff_cold.
+   * - C6
+     - pair_dc, dac_dc and bias_dc ran in no CI run, since signoff runs only the benches that a row uses, yet the review table quoted them as from CI.
+     - minor
+     - Each has an own row with a plain pass condition: pair_r_ratio (r = g2/G at most 3), dac_tap_error (at most 1%), bias_copy_error (at most 2%); cm_ref_dc has window_bottom and buffer_loop buffer_stability.
+     - In CI: pair_r_ratio 2.06, 1.95, 2.63 and 1.55; dac_tap_error 0.425% at every corner; bias_copy_error 1.10, 0.83, 0.77 and 1.44% at tt, ss_cold, ss_hot and ff_cold.
+   * - F1
+     - ss_hot, mid code: IX follows K, so the class-A clip and the 1% point fall to about 32 uA peak, and a noise target of 40 nA set at tt gives 55 dB there.
+     - blocker
+     - The noise target is set at each corner as the rms 1% current over 891 (59 dB). Each DR attempt records its noise by group and its 1% current at tt and ss_hot.
+     - dynamic_range bench at every corner prints the noise by group and the 1% current. Targets 45.5, 48.7, 29.2 and 74.6 nA against 53.7, 53.7, 43.8 and 66.4 nA at tt, ss_cold, ss_hot and ff_cold; DR 57.6, 58.2, 55.5 and 60.0 dB, pending at tt and ss_hot (design notes, THD and dynamic range attempts).
+   * - F2
+     - tt and ss_hot: moving the sensing to the PMOS side still folds one branch into an NMOS sink, and 27 nA of the first cut's groups survive it.
+     - major
+     - Not attempted: the move of the sensing to the PMOS side was dropped (G2, G4), so the NMOS copies of B stay and were degenerated by 135 ohm instead.
+     - dynamic_range groups after each attempt: the copies of B give 38.5 nA at tt and 33.7 nA at ss_hot, the largest group, against targets of 45.5 and 29.2 nA for the whole.
+   * - F3
+     - ss_cold at the 1% point: the PMOS stack with degeneration in series sensing needs 2.07 V.
+     - major
+     - The PMOS sensing that made this stack was dropped with F2. stack_headroom covers every X-stage and Z-leg stack, NMOS and PMOS, at its own peak.
+     - thd bench stack_headroom at every corner: 0.074, 0.073, 0.056 and 0.014 V, met; dynamic_range at ss_cold 58.2 dB.
+   * - F4
+     - ss_cold: pair A's gate drive with its channel common mode has no headroom and must be one wideband driver.
+     - major
+     - Dropped: an ideal drive on a scratch copy made HD2 worse by 2.7 to 8.6 dB at tt.
+     - None, the measure was dropped. The short conveyor bench splits pair A's residual and A's copy term, which covers what replaced it.
+   * - F5
+     - Eight HD2 mechanisms at -56 dBc each sum to -37.9 dB in phase, so a per-term budget alone does not hold the row.
+     - major
+     - The phasor sum of the loop model, with HD3, at most -49 dB at every corner; each of the four remaining terms at most -56 dBc.
+     - conveyor_hd (``make conveyor_hd CORNER=ff_cold``, schematic, attempt 3, commit e239224): A's copy, X node and pair -51.3, -57.9 and -52.2 dBc at OUT, B's -51.5, -51.6 and -49.9 dBc, so the budget is not met at ff_cold; the thd bench gives the sum, -42.9 dB at ff_cold (pending).
+   * - G1
+     - Conveyor A's ZA NMOS copy peaks at about 1.8 IX when V1 is at VCMO, so 0.3 to 0.4 V of degeneration does not fit at ss_cold.
+     - major
+     - Degeneration of 135 ohm under every NMOS mirror device, about 0.1 V at IX, sized from the worst stack; the window bottom uses the conveyor's own Z-leg stack with it (R12).
+     - thd bench stack_headroom names the device and the instant of the worst margin: A's XMinput1 at tt and ff_cold, A's XMpzb at ss_cold and ss_hot, all positive. window_bottom met at every corner.
+   * - G2
+     - A mirror that both branches pass also lags with its current; a sense mirror three times wider would give about -39 dBc.
+     - major
+     - Every mirror in a branch budgeted as its own term. The fold mirror that only branch 1 passes went to L 0.4 um at the same W/L; the shared NMOS mirror kept its length; no sense mirror moved to the PMOS side.
+     - conveyor_hd's copy terms at ff_cold (schematic): -47.6 dBc (A) and -48.0 dBc (B) with the fast fold of attempt 1, -51.3 and -51.5 dBc after attempt 3 (design notes, THD and dynamic range attempts).
+   * - G3
+     - A short NMOS mirror loses gain, linearity and matching: 1.6 to 2.4% of static error and 0.67% of length mismatch at 0.45 um.
+     - major
+     - Each mirror diode shares its drain voltage with its copies through a cascoded diode on the same bias; the NMOS mirrors keep their lengths.
+     - conveyor_gain at every corner on the extracted core, 0.9971 to 0.9987, and the own row conveyor_gain_mismatch over 20 samples at tt, 0.9931 to 1.013, both met.
+   * - G4
+     - Class AB fails thd_mismatch from the N and P halves' length mismatch and gives back the room at the window bottom.
+     - blocker
+     - Class AB is not an attempt; DR stays class A and its analysis is in the design notes.
+     - None for a dropped fallback. The DR attempts record their noise by group and 1% current.
+   * - G5
+     - Lowering the window raises every branch current, IX, the noise power and every copy term, and with more IX in A the power reaches 7.4 to 7.8 mW.
+     - major
+     - Only the pair that needs it moves: pair A's gates about 0.1 V up, pair B's about 0.1 V down from tune_dac with the same VG1 - VG2, IX_A 11 units and IX_B 9.
+     - power at tt 7.10 mW against 7.2 mW; the dynamic_range groups above (F1); dac_dc at tt: pair A's gates 106.9 mV up, pair B's 107.2 mV down, VG1 - VG2 of the two pairs within 0.35 mV.

@@ -35,38 +35,55 @@ both conveyors.
 
 ## Results
 
-All figures come from the schematic (no block is drawn or extracted yet), from one run of `.ci/run` in
-a clean clone of commit 0d295b1 on 2026-12-25: `signoff run signoff/tavdcc.toml` (signoff 1.6c), which
-ended SIGNOFF OPEN. `doc/results_table.py` typed the table out of that run's values. The specification's
-rows come first, then the project's own rows from the design review. A missed row is on the pending list
-in `signoff/pending` with its cause; the model row waits for the behavioural model. Rows with one corner
-are bounded at tt only. The thd_mismatch row holds 20 fixed-seed mismatch samples at tt.
+The figures come from one run of `.ci/run` in a clean clone of commit d94201f on 2026-12-25, which ran
+`signoff run` (signoff 1.6c) on both configurations: `dccii_core.toml` ended SIGNOFF PASS and
+`tavdcc.toml` SIGNOFF OPEN, and the whole of `.ci/run` took 26 minutes on 8 cores. `doc/results_table.py` typed the tables out of that run's values and
+netlists. The column "from" says what each row's bench simulated: "extracted core" means that the drawn
+`dccii_core`, extracted with its wiring capacitance, stood in both conveyors and the other blocks were
+schematics with their estimated wire loads; "schematic" means a block bench with no drawn block in it.
+The specification's rows come first, then the project's own rows from the design review. A missed row
+is on the pending list in `signoff/pending` with its cause, and the model row waits for the behavioural
+model. Rows with one corner are bounded at tt only; thd_mismatch and conveyor_gain_mismatch hold 20
+fixed-seed mismatch samples at tt.
 
-| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | status |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tuning_low | at most 0.8 | MHz | 0.37559 | 0.40847 | 0.22197 | 0.68761 | met |
-| tuning_high | at least 1.8 | MHz | 3.6557 | 4.1414 | 2.1372 | 7.0968 | met |
-| tuning_low_typical | at most 0.7 | MHz | 0.37559 |  |  |  | met |
-| tuning_high_typical | at least 2 | MHz | 3.6557 |  |  |  | met |
-| q_mid | 0.85 to 1.2 |  | 0.98484 | 0.99075 | 0.98328 | 0.99352 | met |
-| conveyor_gain | 0.97 to 1.03 |  | 0.99997 | 0.99901 | 0.99923 | 1 | met |
-| conveyor_bandwidth | at least 20 | MHz | 170.81 | 149.76 | 183.13 | 152.38 | met |
-| conveyor_stability | at most 2 | dB | 1.2311 | 0.97536 | 1.5753 | 0.83488 | met |
-| buffer_stability | at least 45 | deg | 79.367 | 85.593 | 80.805 | 77.34 | met |
-| thd | at most -46 | dB | -35.5 | -31.671 | -36.371 | -31.394 | missed, pending |
-| thd_mismatch | at most -40 | dB | -44.61 to -27.68 (20 samples) |  |  |  | missed, pending |
-| hd3 | at most -60 | dBc | -55 |  |  |  | stretch, missed |
-| dynamic_range | at least 58 | dB | 50.599 | 48.112 | 49.681 | 49.173 | missed, pending |
-| dynamic_range_stretch | at least 64 | dB | 50.599 | 48.112 | 49.681 | 49.173 | stretch, missed |
-| power | at most 7.2 | mW | 6.0187 |  |  |  | met |
-| function_typical | at least 12 | dB | 12.971 |  |  |  | met |
-| function_corners | at least 10 | dB | 12.971 | 12.989 | 12.988 | 12.84 | met |
-| model_agreement | at most 3 | % |  |  |  |  | not measured, pending |
-| sense_current | at least 0 | uA | 8.8451 | 4.0198 | 1.8804 | 22.429 | met |
-| stack_headroom | at least 0 | V | -0.039054 | -0.025551 | -0.063512 | -0.011584 | missed, pending |
-| z_leg_margin | at least 0 | V | 0.090846 | 0.13518 | 0.095053 | 0.087866 | met |
-| x_impedance | at most 10 | ohm | 11.324 | 10.027 | 15.582 | 8.6566 | missed, pending |
-| window_bottom | at least 0 | V | 0.17082 | -0.098697 | 0.033991 | 0.29696 | missed, pending |
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | from | status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tuning_low | at most 0.8 | MHz | 0.36681 | 0.39671 | 0.21734 | 0.66754 | extracted core | met |
+| tuning_high | at least 1.8 | MHz | 3.3605 | 3.7292 | 1.9336 | 6.5564 | extracted core | met |
+| tuning_low_typical | at most 0.7 | MHz | 0.36681 |  |  |  | extracted core | met |
+| tuning_high_typical | at least 2 | MHz | 3.3605 |  |  |  | extracted core | met |
+| q_mid | 0.85 to 1.2 |  | 1.0027 | 0.99794 | 1.002 | 1.0027 | extracted core | met |
+| conveyor_gain | 0.97 to 1.03 |  | 0.99872 | 0.99754 | 0.99712 | 0.99874 | extracted core | met |
+| conveyor_bandwidth | at least 20 | MHz | 299.87 | 297.18 | 280.96 | 294.39 | extracted core | met |
+| conveyor_stability | at most 2 | dB | 1.0113 | 0.66011 | 1.3586 | 0.52502 | extracted core | met |
+| buffer_stability | at least 45 | deg | 79.367 | 85.593 | 80.805 | 77.34 | schematic | met |
+| thd | at most -46 | dB | -54.21 | -45.963 | -53.453 | -42.904 | extracted core | missed, pending |
+| thd_mismatch | at most -40 | dB | -55.52 to -41.24 (20 samples) |  |  |  | extracted core | met |
+| hd3 | at most -60 | dBc | -56.631 |  |  |  | extracted core | stretch, missed |
+| dynamic_range | at least 58 | dB | 57.561 | 58.16 | 55.484 | 60.014 | extracted core | missed, pending |
+| dynamic_range_stretch | at least 64 | dB | 57.561 | 58.16 | 55.484 | 60.014 | extracted core | stretch, missed |
+| power | at most 7.2 | mW | 7.1049 |  |  |  | extracted core | met |
+| function_typical | at least 12 | dB | 13.345 |  |  |  | extracted core | met |
+| function_corners | at least 10 | dB | 13.345 | 13.33 | 13.278 | 13.385 | extracted core | met |
+| model_agreement | at most 3 | % |  |  |  |  |  | not measured, pending |
+| sense_current | at least 0 | uA | 25.758 | 27.949 | 14.771 | 47.206 | extracted core | met |
+| stack_headroom | at least 0 | V | 0.073972 | 0.072507 | 0.055844 | 0.013508 | extracted core | met |
+| z_leg_margin | at least 0 | V | 0.13159 | 0.17957 | 0.13946 | 0.125 | extracted core | met |
+| conveyor_gain_mismatch | 0.97 to 1.03 |  | 0.9931 to 1.013 (20 samples) |  |  |  | extracted core | met |
+| x_impedance | at most 10 | ohm | 8.912 | 8.2996 | 14.773 | 6.7593 | extracted core | missed, pending |
+| window_bottom | at least 0 | V | 0.34647 | 0.062599 | 0.19715 | 0.47801 | schematic | met |
+| pair_r_ratio | at most 3 |  | 2.0556 | 1.9501 | 2.634 | 1.5514 | schematic | met |
+| dac_tap_error | at most 1 | % | 0.42501 | 0.4249 | 0.4249 | 0.42511 | schematic | met |
+| bias_copy_error | at most 2 | % | 1.0965 | 0.82507 | 0.77183 | 1.4392 | schematic | met |
+
+The drawn core alone (`signoff/dccii_core.toml`, zero DRC errors, LVS matched, the planted layout fault
+caught):
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | from | status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| conveyor_bandwidth | at least 20 | MHz | 299.87 | 297.18 | 280.96 | 294.39 | extracted core | met |
+
+![dccii_core layout](doc/layout_dccii_core.png)
 
 ## Pins
 
