@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/tavdcc.toml
 PYTHON ?= python3
 BLOCK_BENCHES := conveyor pair_dc buffer_loop dac_dc cm_ref_dc bias_dc
-FILTER_BENCHES := tuning thd dynamic_range power function
+FILTER_BENCHES := tuning thd dynamic_range power function model
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 JOBS ?= 3
 RECORDS ?= build/records
@@ -15,7 +15,7 @@ CORE_GDS := build/layout/dccii_core.gds
 CORE_LAYERS := Activ pSD NWell Metal1 Metal2 Metal3 Metal4 Metal5
 
 .PHONY: all tables layout picture main signoff test check conveyor_hd $(BLOCK_BENCHES) $(FILTER_BENCHES)
-.PHONY: codes codes_corners code31 code0 crossings records
+.PHONY: codes codes_corners code31 code0 crossings model_records records plots
 
 all: tables layout
 
@@ -55,6 +55,11 @@ test:
 
 check: all signoff test
 
+# PLOTS
+# The datasheet's plots from the last sign-off run; not part of CI, and it needs matplotlib
+plots:
+	$(PYTHON) doc/plots.py build/signoff/tavdcc doc/
+
 # RECORDS
 # Each target keeps its runs under RECORDS and types its table out even when a run fails, then
 # exits with the runs' status, so a failure is recorded as well.
@@ -74,6 +79,11 @@ code0: layout
 	signoff sim records/tavdcc_records.toml tuning --corner ff_cold --samples 20 -j $(JOBS) --out $(RECORDS)/code0; \
 	status=$$?; $(PYTHON) -m tavdcc.records code0 $(COMMIT) $(RECORDS)/code0 > records/code0.md.new || exit 1; mv records/code0.md.new records/code0.md; exit $$status
 
+# The model bench at four corners and its table
+model_records: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out $(RECORDS)/model; status=$$?; \
+	$(PYTHON) -m tavdcc.records model $(COMMIT) $(RECORDS)/model > records/model.md.new || exit 1; mv records/model.md.new records/model.md; exit $$status
+
 # Fast and hot at low supply is ff_cold moved to 85 C and 3.0 V
 crossings: layout
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
@@ -83,4 +93,4 @@ crossings: layout
 	$(PYTHON) -m tavdcc.records crossings $(COMMIT) $(RECORDS)/crossings $(RECORDS)/crossings_fast_hot_low \
 	  > records/crossings.md.new || exit 1; mv records/crossings.md.new records/crossings.md; [ $$first -eq 0 ] && [ $$second -eq 0 ]
 
-records: codes_corners code31 code0 crossings
+records: codes_corners code31 code0 crossings model_records

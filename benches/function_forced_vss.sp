@@ -45,10 +45,10 @@ save i(vs) v(x1.x1.v1) v(x1.x1.v2)
 * fin comes from function_f0, which solves the settled operating point
 let high = 4.56*fin
 * TRANSIENT
-* From the settled operating point; 30 us to settle after the switches open,
+* From the settled operating point; 20 us to settle after the switches open,
 * then 25 periods of f0 with a little to spare
 let step = 1/(high*32)
-let stop = 33u + 25/fin
+let stop = 23u + 25/fin
 * Kept from zero, for the held voltages below
 tran $&step $&stop 0 $&step
 wrdata function_forced_vss.txt i(vs)

@@ -30,7 +30,7 @@ Vsn sn 0 dc 0 ac 0.5 180
 save i(vs) v(cm) v(x1.x1.v1) v(x1.x1.v2)
 
 * MID CODE
-ac dec 200 50k 50meg
+ac dec 200 10k 100meg
 wrdata tuning_16.txt i(vs)
 
 * CODE 31
@@ -38,7 +38,7 @@ alter ec3 gain = 1
 alter ec2 gain = 1
 alter ec1 gain = 1
 alter ec0 gain = 1
-ac dec 200 50k 50meg
+ac dec 200 10k 100meg
 wrdata tuning_31.txt i(vs)
 
 * CODE 0
@@ -47,6 +47,6 @@ alter ec3 gain = 0
 alter ec2 gain = 0
 alter ec1 gain = 0
 alter ec0 gain = 0
-ac dec 200 50k 50meg
+ac dec 200 10k 100meg
 wrdata tuning_0.txt i(vs)
 .endc

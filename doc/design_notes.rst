@@ -120,7 +120,10 @@ Whole filter
   the note above warns. The forced starts now solve no forced state: each begins at the settled
   operating point, bench switches of 100 ohm hold V1 and V2 at the rail for 3 us and open, and the
   filter has 30 us to settle from there. The held voltages are printed: 2.95 V and 0.09 V at ss_cold,
-  where the filter then gives 13.33 dB from both rails (signoff sim of function at ss_cold).
+  where the filter then gives 13.33 dB from both rails (signoff sim of function at ss_cold). In CI
+  (commit d94201f) both forced starts gave the ramp's figure to the last digit at every corner, so
+  the settling after the switches open is now 20 us, which takes 10 us of fine steps off the longest
+  run of CI (the function bench at ff_cold, 16 minutes).
 
 - **VCMO loaded by the input driver.** A first function bench referred its drivers' negative
   terminals to VCMO, so the input currents, the integrator current of C1 and C2 among them, returned
@@ -153,6 +156,29 @@ Linearity and noise
   where the output falls across the last bracket it takes the output of the step under 1%. On the first
   cut at tt the bracket closed at 0.1625 to 0.175 V and the figure moved from 50.60 to 50.65 dB
   (``signoff sim`` of dynamic_range at tt, schematic), because there the crossing is smooth.
+
+Model
+-----
+
+The behavioural model (``tavdcc/model.py``) solves the filter's node equations at INP, INN, V1 and V2
+with parameters from block runs at the same corner (bench model).
+
+- **f0 low at the upper codes.** The first model took each conveyor's gain from a differential drive at
+  1 MHz, as one real number, folded the 25 ohm sources and the X impedance into each pair's G, and ran
+  every code's pair at mid code's VCMO. It missed the transistor f0 by up to 3.9% at ff_cold (low at codes
+  16 and 31, high at code 0; model bench, schematic blocks with the extracted core). Three causes: the
+  X1 path (PMOS fold) and the X2 path (NMOS copy) have different gains and phases (1.0003 - 0.0155j and
+  0.9996 - 0.0040j at tt, 2 MHz), and since each pair's channel sum is 4 to 20 times its difference the
+  filter's G is k1 g1 - k2 g2, and A's lag at ZB acts as about -0.5 pF on C2; VCMO follows the code (1.311
+  V at code 0, 1.242 V at 16, 1.196 V at 31, tt), which moves G through the pair's cross term; and the X
+  impedance table, measured with the pair attached, counted the pair's own loading twice. The model now
+  carries each path's complex gain and X impedance (measured with the pairs off), each code at its own
+  VCMO, and INP and INN as nodes behind the source resistors. It meets the transistor f0 within 0.24,
+  0.53, 0.37 and 0.63% at tt, ss_cold, ss_hot and ff_cold (model bench, one corner a run).
+- **What the model leaves out.** Its THD holds only the pairs' own HD2 (the copy paths, the X-node error
+  and HD3 are not in it), so it reads -65.6 dB at tt against the transistor's -54.2 dB; its noise treats
+  the two Z outputs of a conveyor as uncorrelated and reads 15 to 35% above the transistor figure. Both
+  are printed beside the transistor figures and bound no row.
 
 Layout
 ------
@@ -255,7 +281,12 @@ is from the schematic.
   sense current is 22.7 uA at tt and 43.1 uA at ff_cold, so IX follows the code as it should and the X
   stages do not cut off. THD is -44.2 dB at tt (f0 3.66 MHz, 83 uA peak out) and -37.6 dB at ff_cold
   (7.10 MHz, 151 uA), and the least stack margin is -0.032 and -0.003 V, from the Z-leg PMOS copies in
-  triode, as at mid code.
+  triode, as at mid code. On the present design (extracted core, commit d94201f) THD at code 31 is
+  -38.4 dB at tt and -37.5 dB at ff_cold, and the least stack margin 0.030 and -0.049 V, both in conveyor
+  A's X-stage input device: pair A's gates, 0.1 V above the string's levels since attempt 2, put its VG1
+  at 3.25 V at code 31 and tt, so pair A's channel and X stage lose the room that mid code has. No row
+  bounds THD at code 31. The isolbox with pair A's bulk on P, or a smaller shift of pair A's gates at
+  the top codes, would give it back; neither is built.
 - **f0 at code 0 over the mismatch samples.** At ff_cold (tuning bench, 20 fixed-seed samples, ``make
   code0``, commit deb64d4) f0 at code 0 has a mean of 0.666 MHz and a sigma of 0.097 MHz (14.5%), against
   0.688 MHz without mismatch. The worst sample gives 0.790 MHz against the specification's 0.8 MHz, so
@@ -265,7 +296,9 @@ is from the schematic.
   the pairs' effective gate difference behaves. At code 0 each pair device conducts about ten times G,
   so the mismatch between the two devices of a pair, and between its conveyor's X1 and X2 copies, acts
   about ten times over on G. Larger pair devices, or a code 0 tap about one sigma lower, would buy the
-  margin; neither is in this change.
+  margin; neither is in this change. On the present design (commit d94201f) the sigma is 7.0% and the
+  worst of 18 samples 0.746 MHz; two samples failed the tuning deck's operating point at code 31 (review
+  table, C7).
 - **Crossings.** The block benches and the tuning bench ran once at the crossings (``make crossings``,
   commit fa5bfc4): ss devices with bcs passives at 3.0 V, -40 and 85 C, ff devices with wcs passives at
   3.6 V and -40 C and at 3.0 V and 85 C, ff_cold moved to 85 C and 3.0 V, and ss_cold. Every block

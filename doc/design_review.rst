@@ -89,12 +89,12 @@ pair_dc, cm_ref_dc, dac_dc, bias_dc and buffer_loop simulate schematics only.
      - At code 31 the peak channel current exceeded a K-only IX, so the X stages cut off at the top code.
      - major
      - IX from a replica with its gate at VG1 and the half-window across its channel.
-     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. sense_min_ua as for R1. At code 31 and 0.5 Vpp at f0 (bench thd_code31, ``make code31``, schematic, commit deb64d4, after the first of the THD attempts) the least sense current is 22.7 uA at tt (f0 3.66 MHz) and 43.1 uA at ff_cold (7.10 MHz), so the X stages do not cut off at the top code. THD there is -44.2 dB at tt and -37.6 dB at ff_cold, and the least stack margin -0.032 and -0.003 V, from the Z-leg PMOS copies in triode as at mid code (stack_headroom, pending). At mid code the output collapses at 0.4 V peak differential (design notes).
+     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. sense_min_ua as for R1. At code 31 and 0.5 Vpp at f0 (bench thd_code31, ``make code31``, extracted core, commit d94201f) the least sense current is 41.2 uA at tt (f0 3.36 MHz) and 74.8 uA at ff_cold (6.55 MHz), so the X stages do not cut off at the top code. THD there is -38.4 dB at tt and -37.5 dB at ff_cold, nearly all HD2, and the least stack margin is 0.030 V at tt and -0.049 V at ff_cold, both in conveyor A's X-stage input device XMinput1: with pair A's gates 0.1 V above the string's levels (G5), pair A's VG1 reaches 3.25 V at code 31 and tt, and its channel and X stage lose the room they had (after the first THD attempt, commit deb64d4, the same run gave -44.2 and -37.6 dB). No row bounds THD at code 31; the datasheet gives it. The isolbox with pair A's bulk on P, which the plan names for this case, is not built.
    * - R15
      - Two buffers at 3 mV offset sigma move f0 at code 0 by 7.5% at 3.6 V.
      - minor
      - Each buffer's offset is budgeted at 1.9 mV sigma.
-     - Tuning at ff_cold, code 0, over 20 seeds (tuning bench, ``make code0``, commit deb64d4). f0 at code 0 is 0.688 MHz without mismatch. Over the 20 samples its mean is 0.666 MHz and its sigma 0.097 MHz (14.5%), and the worst sample gives 0.790 MHz against 0.8 MHz, so tuning_low holds in every sample. VG1 - VG2 at mid code spreads only 1.7 mV sigma over the same samples, so the buffers keep to their budget and the spread comes from elsewhere (C2). The buffer offset sigma of the first cut is 1.27 mV from a quick mismatch run outside the benches.
+     - Tuning at ff_cold, code 0, over 20 seeds (tuning bench, ``make code0``, extracted core, commit d94201f). f0 at code 0 is 0.6675 MHz without mismatch. Over the 18 samples that ran its mean is 0.655 MHz and its sigma 0.046 MHz (7.0%), and the worst sample gives 0.746 MHz against 0.8 MHz. Two samples (7 and 9) failed their run: the operating point at code 31, solved from mid code's state inside the tuning deck, fell back to ngspice's transient operating point (C7). After the first THD attempt (commit deb64d4) the same run gave a sigma of 14.5% and a worst of 0.790 MHz. The buffer offset sigma of the first cut is 1.27 mV from a quick mismatch run outside the benches.
    * - S1
      - With V1 and V2 near VDD (late IREF, or the end of an overload) both X stages are cut off and the loop can stay dead.
      - major
@@ -119,7 +119,7 @@ pair_dc, cm_ref_dc, dac_dc, bias_dc and buffer_loop simulate schematics only.
      - ff_cold, code 0, 20 fixed-seed samples: f0 spreads with a sigma of 14.5%, twice what R15 allowed for the buffers, and the worst sample comes within 1.3% of the 0.8 MHz limit. A normal fit puts about 8% of parts above it.
      - major
      - None yet. At code 0 each pair device conducts about ten times G, so the mismatch between the two devices of a pair and between the X1 and X2 copies of its conveyor acts about ten times over on G, as an offset in the effective gate difference. Larger pair devices, or a code 0 tap about one sigma lower, are the candidates.
-     - Tuning bench at ff_cold over 20 samples (``make code0``, commit deb64d4): worst 0.790 MHz, mean 0.666 MHz. f0 at mid code follows f0 at code 0 with a correlation of 0.94.
+     - Tuning bench at ff_cold over 20 samples (``make code0``, commit deb64d4): worst 0.790 MHz, mean 0.666 MHz. f0 at mid code follows f0 at code 0 with a correlation of 0.94. On the present design (extracted core, commit d94201f) the spread has halved to 7.0% and the worst of 18 samples is 0.746 MHz (R15); no change was made for it, and the model's figure of the buffers' share is in the model records.
    * - C3
      - Crossings: ss devices with bcs passives at -40 and 85 C, ff devices with wcs passives at 3.6 V and -40 C and at 3.0 V and 85 C, ff devices at 85 C and 3.0 V, and ss_cold. The X impedance is 14.3 to 15.1 ohm at the three hot crossings and the window bottom -0.102 V with ss devices and bcs passives, cold.
      - major
@@ -190,3 +190,8 @@ pair_dc, cm_ref_dc, dac_dc, bias_dc and buffer_loop simulate schematics only.
      - major
      - Only the pair that needs it moves: pair A's gates about 0.1 V up, pair B's about 0.1 V down from tune_dac with the same VG1 - VG2, IX_A 11 units and IX_B 9.
      - power at tt 7.10 mW against 7.2 mW; the dynamic_range groups above (F1); dac_dc at tt: pair A's gates 106.9 mV up, pair B's 107.2 mV down, VG1 - VG2 of the two pairs within 0.35 mV.
+   * - C7
+     - ff_cold, 20 fixed-seed samples, tuning bench (``make code0``, commit d94201f): in samples 7 and 9 the operating point at code 31, which the tuning deck solves from mid code's settled state after altering the code pins, failed through gmin and source stepping (a singular node in the string's switch tree) and fell back to ngspice's transient operating point, which the runner rejects.
+     - major
+     - None yet. The code sweep already starts every code from its own start-up ramp (C1); the tuning bench at codes 0, 16 and 31 would need the same, at two more ramps a run. At the four corners without mismatch the tuning deck converges (CI).
+     - Listed: ``records/code0.md`` names both samples as failed and leaves them out of its figures.

@@ -4,15 +4,19 @@
     python3 -m tavdcc.records code31 COMMIT FOLDER
     python3 -m tavdcc.records code0 COMMIT FOLDER
     python3 -m tavdcc.records crossings COMMIT FOLDER [FOLDER ...]
+    python3 -m tavdcc.records model COMMIT FOLDER [FOLDER ...]
 
 Each prints a Markdown table whose first lines name the runs and the commit.
 """
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from .model import code0_spread, f0_codes, largest_input, read_blocks
 from .run import CODES, figures
 from .spectrum import MeasurementError
 
@@ -30,6 +34,9 @@ SHOWN = {
     "bias_dc": ("out_ratio_err_pct", "rout_mohm", "iref_v"),
     "tuning": ("f0_min_mhz", "f0_max_mhz", "q_mid", "feedthrough_db"),
 }
+# One DAC buffer's offset sigma, the plan's budget (section Budgets); VG1 - VG2 carries two
+BUFFER_OFFSET_SIGMA_V = 1.9e-3
+MODEL_CODES = (0, 16, 31)
 
 
 # RUN FOLDERS
@@ -139,14 +146,26 @@ def code31(commit, folder):
     return "\n".join(lines) + "\n"
 
 
+def failure(folder, bench, where):
+    """The runner's own words for a run that failed, from its command log."""
+    log = Path(folder) / "spec" / bench / where / "command.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    said = [line.split("bench failed:", 1)[1].strip() for line in text.splitlines() if "bench failed:" in line]
+    if not said:
+        return "no figure and no reason in its command log"
+    # The run folder's path says nothing that the row does not
+    return re.sub(r"\s*(in|see) \S+", "", said[0]).rstrip(";, ")
+
+
 def code0(commit, folder):
+    """f0 at code 0 of each sample; a sample whose run failed is listed as failed, with its reason, and left
+    out of the statistics, which need at least two samples that ran."""
     found = runs(folder, "tuning")
     samples = {where: values for where, values in found.items() if "_sample_" in where}
-    if any("f0_min_mhz" not in values for values in samples.values()):
-        failed = sorted(where for where, values in samples.items() if "f0_min_mhz" not in values)
-        raise MeasurementError(f"no f0 at code 0 in {', '.join(failed)}")
     ordered = sorted(samples, key=lambda where: int(where.rsplit("_", 1)[1]))
-    values = [samples[where]["f0_min_mhz"] for where in ordered]
+    ran = [where for where in ordered if "f0_min_mhz" in samples[where]]
+    failed = [where for where in ordered if where not in ran]
+    values = [samples[where]["f0_min_mhz"] for where in ran]
     mean, sigma, worst = spread(values)
     lines = heading("the tuning bench's f0 at code 0 over fixed-seed mismatch samples", commit,
                     simulated(folder, "tuning"))
@@ -154,11 +173,15 @@ def code0(commit, folder):
     for where in sorted(set(found) - set(samples)):
         if "f0_min_mhz" in found[where]:
             lines.append(f"| {where}, no mismatch | {number(found[where]['f0_min_mhz'])} |")
-    lines += [f"| {where} | {number(value)} |" for where, value in zip(ordered, values)]
+    for where in ordered:
+        shown = number(samples[where]["f0_min_mhz"]) if where in ran else f"failed: {failure(folder, 'tuning', where)}"
+        lines.append(f"| {where} | {shown} |")
     over = sum(value > TUNING_LOW_MHZ for value in values)
     lines += ["", f"- {len(values)} samples: mean {number(mean)} MHz, sigma {number(sigma)} MHz "
               f"({100 * sigma / mean:.3g}%), worst {number(worst)} MHz against at most {TUNING_LOW_MHZ:g} MHz.",
               f"- {over} of {len(values)} samples above {TUNING_LOW_MHZ:g} MHz."]
+    if failed:
+        lines.append(f"- {len(failed)} of {len(ordered)} samples failed their run and are left out of the figures above.")
     return "\n".join(lines) + "\n"
 
 
@@ -181,12 +204,54 @@ def crossings(commit, *folders):
     return "\n".join(lines) + "\n"
 
 
-TABLES = {"codes": codes, "code31": code31, "code0": code0, "crossings": crossings}
+def model_runs(*folders):
+    """The checked block tables of every model bench run in the folders, by where it ran."""
+    found = {}
+    for folder in folders:
+        paths = sorted((Path(folder) / "spec" / "model").glob("*/model_blocks.json"))
+        if not paths:
+            raise MeasurementError(f"{folder} holds no model_blocks.json of bench model")
+        for path in paths:
+            if path.parent.name in found:
+                raise MeasurementError(f"two runs of bench model at {path.parent.name}")
+            found[path.parent.name] = read_blocks(path)
+    return found
+
+
+def model(commit, *folders):
+    found = model_runs(*folders)
+    order = sorted(found, key=lambda where: (CORNERS.index(where) if where in CORNERS else len(CORNERS), where))
+    sigma = math.sqrt(2) * BUFFER_OFFSET_SIGMA_V
+    lines = heading("the model bench's block tables (model_blocks.json)", commit,
+                    "the behavioural model tavdcc.model on those tables")
+    lines += ["| corner | " + " | ".join(f"f0 code {code} (MHz)" for code in MODEL_CODES) + " | rising steps | "
+              + " | ".join(f"largest input code {code} (mV peak)" for code in MODEL_CODES) + " | f0 sigma code 0 (%) |",
+              "| --- " * (len(MODEL_CODES) * 2 + 3) + "|"]
+    for where in order:
+        blocks = found[where]
+        f0 = f0_codes(blocks)
+        steps = list(zip(sorted(f0), sorted(f0)[1:]))
+        rising = sum(f0[high] > f0[low] for low, high in steps)
+        cells = [number(f0[code] / 1e6) for code in MODEL_CODES] + [f"{rising} of {len(steps)}"]
+        for code in MODEL_CODES:
+            limit = largest_input(blocks, code)
+            cells.append(f"{number(limit['largest_input_v'] * 1e3)} ({limit['clipped_by']})")
+        cells.append(number(100 * code0_spread(blocks, sigma)))
+        lines.append(f"| {where} | " + " | ".join(cells) + " |")
+    lines += ["", "- Rising steps count the steps between neighbouring codes of the table whose f0 rises.",
+              "- The largest input is the peak differential input at f0 before a conveyor's class-A X stage clips;",
+              "  the letter names the conveyor that clips first.",
+              f"- The code 0 sigma takes VG1 - VG2 at sqrt(2) times one buffer's offset sigma of "
+              f"{BUFFER_OFFSET_SIGMA_V * 1e3:g} mV."]
+    return "\n".join(lines) + "\n"
+
+
+TABLES = {"codes": codes, "code31": code31, "code0": code0, "crossings": crossings, "model": model}
 
 
 def main(argv):
-    if len(argv) < 4 or argv[1] not in TABLES or (argv[1] != "crossings" and len(argv) != 4):
-        print("usage: python3 -m tavdcc.records codes|code31|code0|crossings COMMIT FOLDER [FOLDER ...]",
+    if len(argv) < 4 or argv[1] not in TABLES or (argv[1] not in ("crossings", "model") and len(argv) != 4):
+        print("usage: python3 -m tavdcc.records codes|code31|code0|crossings|model COMMIT FOLDER [FOLDER ...]",
               file=sys.stderr)
         return 2
     try:

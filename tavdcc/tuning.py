@@ -5,8 +5,9 @@ from .spectrum import MeasurementError, bandpass, read_wrdata
 
 # The band search ends at 20 MHz, nearly three times the highest f0 at any corner (7.06 MHz, ff_cold,
 # code 31). Above the band the conveyors' finite bandwidth lets the input through each pair device, and
-# at code 0 that feedthrough reaches the level of the band peak near 50 MHz at ss_hot; it is printed as
-# the worst ratio of the response above 20 MHz to the band peak, not taken for the peak.
+# at code 0 that feedthrough reaches the level of the band peak between 50 and 100 MHz, the end of the
+# sweep; it is printed as the worst ratio of the response above 20 MHz to the band peak, not taken for
+# the peak.
 BAND_TOP_HZ = 20e6
 
 

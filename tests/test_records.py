@@ -44,7 +44,18 @@ def test_code0_table_of_the_case():
     assert "1 of 4 samples above 0.8 MHz" in text
 
 
-def test_code0_fails_on_a_sample_without_its_figure(tmp_path):
+def test_code0_lists_a_failed_sample_and_leaves_it_out(tmp_path):
+    write_run(tmp_path, "tuning", "ff_cold_sample_1", "f0_min_mhz = 0.7\n")
+    write_run(tmp_path, "tuning", "ff_cold_sample_2", "bench failed: 'Timestep too small' in /a/b/startup.log\n")
+    write_run(tmp_path, "tuning", "ff_cold_sample_3", "f0_min_mhz = 0.9\n")
+    text = records.code0("x", tmp_path)
+    assert "| ff_cold_sample_2 | failed: 'Timestep too small' |" in text
+    assert "mean 0.8 MHz" in text and "worst 0.9 MHz" in text
+    assert "1 of 2 samples above 0.8 MHz" in text
+    assert "1 of 3 samples failed their run" in text
+
+
+def test_code0_fails_with_fewer_than_two_samples_that_ran(tmp_path):
     write_run(tmp_path, "tuning", "ff_cold_sample_1", "f0_min_mhz = 0.7\n")
     write_run(tmp_path, "tuning", "ff_cold_sample_2", "bench failed: 'Timestep too small' in startup.log\n")
     with pytest.raises(MeasurementError):
@@ -102,3 +113,34 @@ def test_missed_rows_name_the_figure_outside_its_limits():
 def test_main_refuses_an_unknown_table():
     assert records.main(["records", "nosuchtable", "x", "folder"]) == 2
     assert records.main(["records", "code0", "x"]) == 2
+
+
+# MODEL
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_model_table_of_the_case_in_either_order(order):
+    text = records.model("abc1234", *(CASES / "model_records" / corner for corner in order))
+    assert "commit abc1234" in text
+    # Ideal conveyors, C1 = C2 = 10 pF: f0 = G / (2 pi C), the largest input IX / g1, the sigma sigma / dvg(0)
+    assert "| tt | 1.592 | 6.366 | 11.14 | 3 of 3 | 160 (B) | 40 (B) | 22.86 (B) | 5.374 |" in text
+    assert "| ss_hot | 1.432 | 5.73 | 9.549 | 3 of 4 | 133.3 (A) | 33.33 (A) | 20 (A) | 4.478 |" in text
+    assert text.index("| tt |") < text.index("| ss_hot |")
+
+
+def test_model_table_fails_without_its_table(tmp_path):
+    write_run(tmp_path, "model", "tt", "f0_error_pct = 1\n")
+    with pytest.raises(MeasurementError):
+        records.model("x", tmp_path)
+
+
+def test_model_table_fails_on_a_garbled_table(tmp_path):
+    place = tmp_path / "spec" / "model" / "tt"
+    place.mkdir(parents=True)
+    (place / "model_blocks.json").write_text('{"corner": "tt", "codes": ')
+    with pytest.raises(MeasurementError):
+        records.model("x", tmp_path)
+
+
+def test_model_table_refuses_one_corner_twice():
+    folder = CASES / "model_records" / "tt"
+    with pytest.raises(MeasurementError):
+        records.model("x", folder, folder)

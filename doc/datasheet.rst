@@ -1,0 +1,185 @@
+tavdcc datasheet
+================
+
+Tunable continuous-time bandpass biquad for an IF channel, IHP SG13G2, sg13_hv devices, 3.0 to 3.6 V.
+
+Description
+-----------
+
+tavdcc takes a balanced input voltage between INP and INN and gives a bandpass output current at OUT.
+A 5-bit code on D4 to D0 tunes the centre frequency f0 over at least 0.7 to 2.0 MHz at the typical
+corner, with Q near 1.
+
+The filter is a two-integrator loop of two second-generation differential current conveyors (DCCII)
+around two cap_cmim integrators C1 and C2 (the plan, section "Signal path"). Each conveyor holds an
+ohmic NMOS pair whose conductance G = K (VG1 - VG2) is set by the difference of its gate voltages.
+Conveyor A integrates the input against V2 into C1 and C2; conveyor B, with its gates crossed, closes
+the loop and gives the output current. With u = V - V_INN and vd = V_INP - V_INN:
+
+- node V1: s C1 u1 = G1 (vd - u2)
+- node V2: s C2 u2 = G2 u1 + G1 (vd - u2)
+- output: I_OUT = G2 u1
+
+so f0 = sqrt(G1 G2 / (C1 C2)) / 2 pi, Q = sqrt(G2 C2 / (G1 C1)), and the peak transconductance is
+G2 C2 / C1. C1 and C2 are 13.9 pF each, four equal cap_cmim units a capacitor, and the two pairs are
+equal, so the design Q is 1.0. The capacitors return to INN, so the filter sees only V_INP - V_INN.
+
+Blocks
+~~~~~~
+
+=============  ==================================================================================
+block          content
+=============  ==================================================================================
+dccii_core     one DCCII conveyor with its ohmic pair; the drawn block, two in the filter
+tune_dac       a 5-bit rhigh string DAC with a PMOS switch tree and two matched Miller buffers;
+               VG1 from the selected tap, VG2 from a fixed tap, and each pair's own copy of them
+cm_ref         the input common mode VCMO and the conveyors' X bias IX_A and IX_B, from the
+               window of the pair's own replica
+bias_tree      mirrors from the 50 uA reference to every block
+tavdcc         the filter: both conveyors, C1, C2, the DAC, cm_ref, the bias tree and start-up
+               clamps that pull V1 and V2 back from either rail
+=============  ==================================================================================
+
+Pair A's gates sit about 0.1 V above the DAC's levels, since its channels swing furthest, and pair B's
+about 0.1 V below, with the same VG1 - VG2. The design notes keep each design failure with its cause and
+fix.
+
+Pins
+----
+
+==========  =========  ===========================================================================
+pin         direction  function
+==========  =========  ===========================================================================
+INP, INN    input      balanced input voltage, common mode at VCMO; source impedance at most
+                       25 ohm per pin
+OUT         output     bandpass output current, into a load near VDD/2 (about 2 kohm in the benches)
+VCMO        output     input common-mode reference; a reference only, it sinks at most 8 uA
+IREF        input      50 uA reference current into the pin
+D4 to D0    input      tuning code, D4 the most significant bit; static CMOS levels from VDD
+VDD, VSS    supply     3.0 to 3.6 V
+==========  =========  ===========================================================================
+
+Mid code is 16 (D4 high, the others low); f0 rises with the code.
+
+Operating conditions
+--------------------
+
+===============================  ====================================================================
+condition                        range
+===============================  ====================================================================
+supply VDD - VSS                 3.0 to 3.6 V
+temperature                      -40 to 85 C
+reference current IREF           50 uA into the pin
+source impedance at INP, INN     at most 25 ohm per pin
+input common mode                VCMO, read by the input driver and not loaded by it
+output                           into a load near VDD/2
+code pins D4 to D0               CMOS levels from VDD, static
+===============================  ====================================================================
+
+The corners of the sign-off are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and
+ff_cold (3.6 V, -40 C), with the kit's worst or best resistor, capacitor and HBT corners beside the
+MOS corner.
+
+VCMO must be read by the input driver, not loaded by it. A driver that returns its pin currents through
+VCMO (the integrator current of C1 and C2 flows in INN) drives the common mode into a slow oscillation
+between about 0.9 and 1.9 V (the design notes, section "Whole filter").
+
+Results
+-------
+
+.. RESULTS TABLE: paste below, indented under "::", the output of
+   python3 doc/results_table.py RUN_DIR signoff/tavdcc.toml RUN_DIR2 signoff/dccii_core.toml
+   for the final sign-off run, and name that run in the paragraph after it.
+
+The table of every row at every corner is typed out by ``doc/results_table.py`` from the values and
+netlists of one sign-off run. The column "from" says what each row's bench simulated: "extracted core"
+means that the drawn dccii_core, extracted with its wiring capacitance, stood in both conveyors and the
+other blocks were schematics with their estimated wire loads; "schematic" means a block bench with no
+drawn block in it; "model" means the behavioural model of the filter built from block simulations. Rows
+with one corner are bounded at tt only; thd_mismatch and conveyor_gain_mismatch hold 20 fixed-seed
+mismatch samples at tt. A missed row is on the pending list with its cause (section "Pending rows").
+
+::
+
+    THE FINAL TABLE GOES HERE (results_table.py of the final run)
+
+The figures come from RUN NAME GOES HERE (commit, date, and the verdict of each configuration).
+
+Plots
+~~~~~
+
+The plots are generated by ``doc/plots.py`` (``make plots``) from the same run folder, and each names
+its run and what its bench simulated.
+
+.. image:: tuning_response.png
+   :alt: |I_OUT / vd| at codes 0, 16 and 31, tt, 10 kHz to 100 MHz
+
+The bandpass response at codes 0, 16 and 31 at tt, with the input drive vd = 1 V. Above the band the
+conveyors' finite bandwidth lets the input through each pair device, and at code 0 that feedthrough
+rises again from about 10 MHz (the design notes, section "Whole filter"); no row bounds it.
+
+.. image:: f0_codes.png
+   :alt: f0 against code at the four corners, model
+
+f0 against code at the four corners, from the behavioural model of each corner.
+
+.. image:: thd_amplitude.png
+   :alt: THD against input amplitude at mid code, four corners
+
+THD against the peak differential input at mid code, at each step of the dynamic_range bench. The
+dashed line is 1%, the level at which the bench takes the output for the dynamic range.
+
+.. image:: output_noise.png
+   :alt: output noise current density at tt, mid code
+
+The output noise current density at tt, mid code, with the 25 ohm sources and the load in the bench;
+the dynamic range integrates it from 0.1 to 10 MHz, with the load's own noise left out.
+
+Logic
+-----
+
+The IP has no synthesised logic. The code pins D4 to D0 drive, through code inverters, a PMOS switch
+tree in the string DAC that selects one of its 32 taps, so the code path is a transistor circuit and
+is simulated with the rest of the filter (tuning bench at codes 0, 16 and 31, dac_dc bench). There is
+therefore no logic bench, no synthesis, and no digital flow.
+
+Pending rows
+------------
+
+The sign-off lists each row that is not met, with its cause, in ``signoff/pending``. At the run of the
+README these are:
+
+- **thd**: THD at 0.5 Vpp, mid code, misses -46 dB at ff_cold and at ss_cold after three attempts. At
+  ff_cold five HD2 terms at OUT add nearly in phase where every branch current is largest; at ss_cold
+  HD3 comes from conveyor A's X node (the design notes, section "THD and dynamic range attempts").
+- **dynamic_range**: misses 58 dB at tt and ss_hot after three attempts. At ss_hot conveyor B's class-A
+  clip sets the 1% point near 30 uA peak, and conveyor B's copies alone are noisier than the 58 dB
+  asks; with class A the dynamic range grows only as 10 log IX, so the power limit does not reach it.
+- **x_impedance**: the impedance at X1 at 2 MHz is above 10 ohm at ss_hot with 80 uA follower tails; a
+  higher follower gain-bandwidth without compensation peaked the follower by 15 to 20 dB.
+- **model_agreement** and **model**: the behavioural model of the filter, its bench and the
+  model_agreement figure.
+- **planted_faults**: the circuit faults of the filter.
+
+Check this list against ``signoff/pending`` of the final run.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each fault is planted by the sign-off in a copy of the project and must turn a passing row into a
+failing one: the layout fault (one finger of the ohmic pair drawn on X2) fails LVS of the drawn core; a
+DAC buffer output sink drawn a decade short fails buffer_stability; C2 wired one unit short moves the
+filter's f0 by about 15% and is caught by model_agreement, since the model is built with four units a
+capacitor.
+
+Layout
+------
+
+.. image:: layout_dccii_core.png
+   :alt: layout of dccii_core
+
+The core of each conveyor, dccii_core (one DCCII with its ohmic pair), is drawn by a script from the
+kit's PCells in hand-placed rows, extracted by Magic with its wiring capacitance, and simulated in both
+conveyors of every filter bench. The kit's KLayout deck finds no DRC error, and LVS matches the layout to
+its schematic (the design notes, section "Layout", gives its area and wiring capacitance). The other
+blocks are schematics with estimated wire loads.

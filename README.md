@@ -33,6 +33,12 @@ The core of each conveyor, `dccii_core` (one DCCII with its ohmic pair), is draw
 `layout/dccii_core.py` from the kit's PCells. Every filter bench simulates its extracted netlist in
 both conveyors.
 
+`tavdcc/model.py` is the behavioural model of the filter: the node equations of the biquad at INP,
+INN, V1 and V2, with each pair's conductances, each conveyor path's gain and X impedance, the Z output
+resistances, the capacitors, VCMO and IX taken from block simulations at the same corner. It gives f0
+and Q at every code, THD at mid code, the output noise, the largest input before the class-A clip and
+the spread of f0 at code 0 from the buffers' offsets. `doc/datasheet.rst` is the datasheet.
+
 ## Results
 
 The figures come from one run of `.ci/run` in a clean clone of commit d94201f on 2026-12-25, which ran
@@ -117,8 +123,14 @@ tests:
 
     make check
 
+Three planted faults, patches in `tests/faults/` that `signoff run` applies to a copy, show that the
+checks catch a designer's slip: one finger of the ohmic pair drawn on X2 (LVS of the drawn core), the DAC
+buffer's output sink drawn a decade short (buffer_stability), and one cap_cmim unit of C2 left out of
+the filter (model_agreement, since the model is built with four units a capacitor).
+
 `.ci/run` installs what the tests need and runs `make check`. One bench at one corner runs as
-`make thd CORNER=tt`.
+`make thd CORNER=tt`. `make plots` draws the datasheet's curves from the last sign-off run in
+`build/signoff/tavdcc` (it needs matplotlib, which CI does not install).
 
 ## Benches
 
@@ -135,6 +147,12 @@ its nets, and the runner hands each deck the list of fingers to probe (the thd b
 sense currents, the conveyor bench's Z-leg margin) and the dynamic_range bench the map back to the
 schematic's names for its noise groups.
 
+The model bench (`tavdcc/model_bench.py`) simulates the blocks alone at the corner (the tuning DAC and
+cm_ref at every code, the ohmic pair at each code's gate levels and VCMO, both conveyors path by path,
+the capacitors), writes `model_blocks.json`, runs the model, and compares it with the transistor
+filter's AC at codes 0, 16 and 31, its noise and its THD, from the same start-up. It prints
+`f0_error_pct` for the row model_agreement and each figure labelled model or transistor.
+
 The dynamic_range bench steps the input up through fixed amplitudes (0.15, 0.25, 0.4 and 0.6 V peak
 differential), stops at the first whose THD passes 1%, and then halves the bracket of the 1% point
 three times. The function bench starts four filters, one a run: a supply ramp with the code set late
@@ -148,6 +166,7 @@ Runs too long for CI are make targets that write their tables into `records/`, f
 
 | target | run |
 | --- | --- |
+| `make model_records` | the model at the four corners: f0 against code, largest input before the clip, f0 spread at code 0 |
 | `make codes_corners` | f0 and Q at all 32 codes at the four corners, each code from its own start-up |
 | `make code31` | THD, least sense current and stack margin at code 31 and 0.5 Vpp, tt and ff_cold |
 | `make code0` | f0 at code 0 over the 20 mismatch samples at ff_cold |
