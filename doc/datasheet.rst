@@ -87,10 +87,6 @@ between about 0.9 and 1.9 V (the design notes, section "Whole filter").
 Results
 -------
 
-.. RESULTS TABLE: paste below, indented under "::", the output of
-   python3 doc/results_table.py RUN_DIR signoff/tavdcc.toml RUN_DIR2 signoff/dccii_core.toml
-   for the final sign-off run, and name that run in the paragraph after it.
-
 The table of every row at every corner is typed out by ``doc/results_table.py`` from the values and
 netlists of one sign-off run. The column "from" says what each row's bench simulated: "extracted core"
 means that the drawn dccii_core, extracted with its wiring capacitance, stood in both conveyors and the
@@ -101,14 +97,66 @@ mismatch samples at tt. A missed row is on the pending list with its cause (sect
 
 ::
 
-    THE FINAL TABLE GOES HERE (results_table.py of the final run)
+    tavdcc.toml
 
-The figures come from RUN NAME GOES HERE (commit, date, and the verdict of each configuration).
+    | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | from | model, tt | status |
+    | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+    | tuning_low | at most 0.8 | MHz | 0.36681 | 0.39671 | 0.21734 | 0.66754 | extracted core | 0.36631 | met |
+    | tuning_high | at least 1.8 | MHz | 3.3605 | 3.7292 | 1.9336 | 6.5564 | extracted core | 3.3686 | met |
+    | tuning_low_typical | at most 0.7 | MHz | 0.36681 |  |  |  | extracted core | 0.36631 | met |
+    | tuning_high_typical | at least 2 | MHz | 3.3605 |  |  |  | extracted core | 3.3686 | met |
+    | q_mid | 0.85 to 1.2 |  | 1.0027 | 0.99793 | 1.002 | 1.0027 | extracted core | 0.99853 | met |
+    | conveyor_gain | 0.97 to 1.03 |  | 0.99872 | 0.99754 | 0.99712 | 0.99874 | extracted core |  | met |
+    | conveyor_bandwidth | at least 20 | MHz | 299.87 | 297.18 | 280.96 | 294.39 | extracted core |  | met |
+    | conveyor_stability | at most 2 | dB | 1.0113 | 0.66011 | 1.3586 | 0.52502 | extracted core |  | met |
+    | buffer_stability | at least 45 | deg | 79.367 | 85.593 | 80.805 | 77.34 | schematic |  | met |
+    | thd | at most -46 | dB | -54.21 | -45.963 | -53.453 | -42.904 | extracted core | -65.627 | missed, pending |
+    | thd_mismatch | at most -40 | dB | -55.52 to -41.24 (20 samples) |  |  |  | extracted core |  | met |
+    | hd3 | at most -60 | dBc | -56.631 |  |  |  | extracted core |  | stretch, missed |
+    | dynamic_range | at least 58 | dB | 57.561 | 58.16 | 55.484 | 60.014 | extracted core |  | missed, pending |
+    | dynamic_range_stretch | at least 64 | dB | 57.561 | 58.16 | 55.484 | 60.014 | extracted core |  | stretch, missed |
+    | power | at most 7.2 | mW | 7.1049 |  |  |  | extracted core |  | met |
+    | function_typical | at least 12 | dB | 13.345 |  |  |  | extracted core |  | met |
+    | function_corners | at least 10 | dB | 13.345 | 13.33 | 13.278 | 13.385 | extracted core |  | met |
+    | model_agreement | at most 3 | % | 0.24121 | 0.53085 | 0.36986 | 0.6326 | model and extracted core |  | met |
+    | sense_current | at least 0 | uA | 25.758 | 27.949 | 14.771 | 47.206 | extracted core |  | met |
+    | stack_headroom | at least 0 | V | 0.073972 | 0.072507 | 0.055844 | 0.013508 | extracted core |  | met |
+    | z_leg_margin | at least 0 | V | 0.13159 | 0.17957 | 0.13946 | 0.125 | extracted core |  | met |
+    | conveyor_gain_mismatch | 0.97 to 1.03 |  | 0.9931 to 1.013 (20 samples) |  |  |  | extracted core |  | met |
+    | x_impedance | at most 10 | ohm | 8.912 | 8.2996 | 14.773 | 6.7593 | extracted core |  | missed, pending |
+    | window_bottom | at least 0 | V | 0.34647 | 0.062599 | 0.19715 | 0.47801 | schematic |  | met |
+    | pair_r_ratio | at most 3 |  | 2.0556 | 1.9501 | 2.634 | 1.5514 | schematic |  | met |
+    | dac_tap_error | at most 1 | % | 0.42501 | 0.4249 | 0.4249 | 0.42511 | schematic |  | met |
+    | bias_copy_error | at most 2 | % | 1.0965 | 0.82507 | 0.77183 | 1.4392 | schematic |  | met |
+
+    dccii_core.toml
+
+    | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | from | model, tt | status |
+    | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+    | conveyor_bandwidth | at least 20 | MHz | 299.87 | 297.18 | 280.96 | 294.39 | extracted core |  | met |
+
+    model against transistor (build/signoff/tavdcc)
+
+    | figure | unit | tt | ss_cold | ss_hot | ff_cold |
+    | --- | --- | --- | --- | --- | --- |
+    | f0 at code 0 | MHz | 0.3663 / 0.3668 | 0.3946 / 0.3967 | 0.2165 / 0.2173 | 0.6675 / 0.6675 |
+    | f0 at code 16 | MHz | 2.023 / 2.022 | 2.25 / 2.247 | 1.183 / 1.185 | 3.824 / 3.823 |
+    | f0 at code 31 | MHz | 3.369 / 3.36 | 3.741 / 3.729 | 1.932 / 1.934 | 6.598 / 6.556 |
+    | Q at code 16 |  | 0.9985 / 1.003 | 0.9928 / 0.9979 | 0.9995 / 1.002 | 0.9932 / 1.003 |
+    | THD at 0.5 Vpp, code 16 | dB | -65.63 / -54.21 | -43.14 / -45.96 | -56.55 / -53.45 | -41.41 / -42.9 |
+    | output noise, 0.1 to 10 MHz | nA | 67.51 / 53.73 | 69.48 / 53.67 | 52.19 / 43.75 | 89.94 / 66.36 |
+
+The figures come from the run of ``.ci/run`` in a clean clone of commit ba2e0b4 on 2026-12-25:
+``signoff run`` (signoff 1.6c) ended SIGNOFF PASS for ``signoff/dccii_core.toml`` and SIGNOFF OPEN for
+``signoff/tavdcc.toml``, with every planted fault caught. The column "model, tt" is the behavioural
+model's own figure at tt; the last table gives the model bench's figures, model / transistor, at each
+corner.
 
 Plots
 ~~~~~
 
-The plots are generated by ``doc/plots.py`` (``make plots``) from the same run folder, and each names
+The plots are generated by ``doc/plots.py`` from the same run's folder
+(``python3 doc/plots.py build/signoff/tavdcc doc/ --name "CI run of commit ba2e0b4"``), and each names
 its run and what its bench simulated.
 
 .. image:: tuning_response.png
@@ -157,11 +205,10 @@ README these are:
   asks; with class A the dynamic range grows only as 10 log IX, so the power limit does not reach it.
 - **x_impedance**: the impedance at X1 at 2 MHz is above 10 ohm at ss_hot with 80 uA follower tails; a
   higher follower gain-bandwidth without compensation peaked the follower by 15 to 20 dB.
-- **model_agreement** and **model**: the behavioural model of the filter, its bench and the
-  model_agreement figure.
-- **planted_faults**: the circuit faults of the filter.
 
-Check this list against ``signoff/pending`` of the final run.
+Besides these rows, THD at code 31 (not bounded by a row) is -38.4 dB at tt and -37.5 dB at ff_cold at
+0.5 Vpp (records, code 31 at 0.5 Vpp, extracted core, commit d94201f), against -54.2 and -42.9 dB at mid
+code: pair A's gates, raised 0.1 V for mid code, leave its X stage little room at the top code.
 
 Planted faults
 ~~~~~~~~~~~~~~

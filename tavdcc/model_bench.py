@@ -222,6 +222,22 @@ def read_conveyors(folder, names):
 
 
 # MODEL TABLE
+def x_bias_ratio(cell=Path(__file__).resolve().parent.parent / "cells" / "dccii.spice"):
+    """X-stage bias over the IX pin current: the width of the X1 bias device XMix1 over that of the IX pin
+    diode XMix_diode, read from the conveyor's schematic (the pin diode takes a quarter of IX)."""
+    widths = {}
+    try:
+        for line in open(cell):
+            match = re.match(r"^(XMix1|XMix_diode)\s.*\sw=([0-9.]+)u\s", line)
+            if match:
+                widths[match.group(1)] = float(match.group(2))
+    except OSError as error:
+        raise MeasurementError(f"{cell}: {error}") from None
+    if set(widths) != {"XMix1", "XMix_diode"} or widths["XMix_diode"] <= 0:
+        raise MeasurementError(f"{cell}: no width of XMix1 and of XMix_diode")
+    return widths["XMix1"] / widths["XMix_diode"]
+
+
 def blocks(folder, corner, temp_c, vdd_v):
     """The model's table from the block decks' files in a run folder."""
     levels = read_dac(folder / "model_dac.txt")
@@ -236,7 +252,9 @@ def blocks(folder, corner, temp_c, vdd_v):
         "corner": corner, "temp_c": float(temp_c), "vdd_v": float(vdd_v),
         "source_ohm": SOURCE_OHM,
         "c1_f": c1, "c2_f": c2,
-        "cm_ref": {name: reference[name] for name in ("vcmo_v", "ix_a_a", "ix_b_a")},
+        # The model's IX is the X stage's bias, the pin current times the conveyor's mirror ratio
+        "cm_ref": {"vcmo_v": reference["vcmo_v"], "ix_a_a": x_bias_ratio() * reference["ix_a_a"],
+                   "ix_b_a": x_bias_ratio() * reference["ix_b_a"]},
         "codes": {str(code): {"dvg_v": levels[code][0] - levels[code][1], "vcmo_v": references[code]["vcmo_v"],
                               **pairs[code]} for code in CODES},
     }

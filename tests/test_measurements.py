@@ -192,17 +192,10 @@ def write_step(folder, name, f, step, curve):
 
 
 def start_bisection(folder, f, steps, curve):
-    (folder / "dr_fin.txt").write_text(f"{f}\n")
     (folder / "dr_amplitudes.txt").write_text(" ".join(f"{step:g}" for step in steps) + "\n")
     for step in steps:
         write_step(folder, f"dr_tran_{step:g}.txt", f, step, curve)
-    asked = []
-
-    def simulate_step(amplitude, frequency):
-        assert frequency == pytest.approx(f)
-        asked.append(amplitude)
-        write_step(folder, "dr_tran_step.txt", f, amplitude, curve)
-    return simulate_step, asked
+    return climb(folder, f, curve)
 
 
 def one_percent_of(folder, f):

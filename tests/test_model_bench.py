@@ -35,7 +35,8 @@ def test_blocks_known_values(folder):
     assert table["c1_f"] == pytest.approx(14e-12 + 60e-15 + 50e-15 + 80e-15 + 15e-15, rel=1e-6)
     assert table["c2_f"] == pytest.approx(12e-12 + 60e-15 + 40e-15 + 85e-15 + 90e-15 + 16e-15, rel=1e-6)
     # cm_ref at mid code; each code's VCMO beside its pairs
-    assert table["cm_ref"] == pytest.approx({"vcmo_v": 1.25, "ix_a_a": 40e-6, "ix_b_a": 30e-6})
+    # The pins' 40 and 30 uA times the conveyor's X bias ratio of 4
+    assert table["cm_ref"] == pytest.approx({"vcmo_v": 1.25, "ix_a_a": 160e-6, "ix_b_a": 120e-6})
     assert table["codes"]["0"]["vcmo_v"] == pytest.approx(1.314)
     assert table["codes"]["31"]["vcmo_v"] == pytest.approx(1.19)
     assert sorted(table["codes"], key=int) == [str(code) for code in range(32)]
@@ -137,29 +138,25 @@ def test_garbled_line_fails(folder, name, old, new):
         model_bench.blocks(folder, "tt", 27, 3.3)
 
 
-def test_missing_code_fails(folder):
-    path = folder / "model_dac.txt"
-    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("31 ")))
-    with pytest.raises(MeasurementError, match="lines"):
-        model_bench.blocks(folder, "tt", 27, 3.3)
+def drop_line(path, start):
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith(start)))
 
 
-def test_code_twice_fails(folder):
-    edit(folder / "model_dac.txt", "31 3.06", "30 3.06")
-    with pytest.raises(MeasurementError, match="once each"):
-        model_bench.blocks(folder, "tt", 27, 3.3)
+# A block table damaged one way at a time, and what the failure must say
+DAMAGED = {
+    "missing code": (lambda folder: drop_line(folder / "model_dac.txt", "31 "), "lines"),
+    "code twice": (lambda folder: edit(folder / "model_dac.txt", "31 3.06", "30 3.06"), "once each"),
+    "missing pair setting": (lambda folder: drop_line(folder / "model_pair.txt", "64 "), "lines"),
+    "pair without positive conductance": (lambda folder: edit(folder / "model_pair.txt", "17 0.00066 0.0003",
+                                                              "17 0.0002 0.0003"), "pair_a at code 16"),
+}
 
 
-def test_missing_pair_setting_fails(folder):
-    path = folder / "model_pair.txt"
-    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("64 ")))
-    with pytest.raises(MeasurementError):
-        model_bench.blocks(folder, "tt", 27, 3.3)
-
-
-def test_pair_without_positive_conductance_fails(folder):
-    edit(folder / "model_pair.txt", "17 0.00066 0.0003", "17 0.0002 0.0003")
-    with pytest.raises(MeasurementError, match="pair_a at code 16"):
+@pytest.mark.parametrize("damage", DAMAGED)
+def test_damaged_block_table_fails(folder, damage):
+    spoil, said = DAMAGED[damage]
+    spoil(folder)
+    with pytest.raises(MeasurementError, match=said):
         model_bench.blocks(folder, "tt", 27, 3.3)
 
 
@@ -244,3 +241,15 @@ def test_model_figure_missing_fails():
     with pytest.raises(MeasurementError, match="thd_db"):
         model_bench.figure({"hd2": -50.0}, "thd_db")
     assert model_bench.figure((3.0, 4.0), "f0") == 3.0
+
+
+def test_x_bias_ratio_of_the_cell_and_of_a_garbled_one(tmp_path):
+    assert model_bench.x_bias_ratio() == pytest.approx(4.0)
+    cell = tmp_path / "dccii.spice"
+    cell.write_text("XMix_diode IX IX RIX VDD sg13_hv_pmos w=8.5u l=1u ng=1\nXMix1 X1 IX RIX1 VDD sg13_hv_pmos w=17u l=1u ng=2\n")
+    assert model_bench.x_bias_ratio(cell) == pytest.approx(2.0)
+    cell.write_text("XMix1 X1 IX RIX1 VDD sg13_hv_pmos w=17u l=1u ng=2\n")
+    with pytest.raises(MeasurementError):
+        model_bench.x_bias_ratio(cell)
+    with pytest.raises(MeasurementError):
+        model_bench.x_bias_ratio(tmp_path / "none.spice")

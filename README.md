@@ -41,53 +41,68 @@ the spread of f0 at code 0 from the buffers' offsets. `doc/datasheet.rst` is the
 
 ## Results
 
-The figures come from one run of `.ci/run` in a clean clone of commit d94201f on 2026-12-25, which ran
+The figures come from one run of `.ci/run` in a clean clone of commit ba2e0b4 on 2026-12-25, which ran
 `signoff run` (signoff 1.6c) on both configurations: `dccii_core.toml` ended SIGNOFF PASS and
-`tavdcc.toml` SIGNOFF OPEN, and the whole of `.ci/run` took 26 minutes on 8 cores. `doc/results_table.py` typed the tables out of that run's values and
-netlists. The column "from" says what each row's bench simulated: "extracted core" means that the drawn
-`dccii_core`, extracted with its wiring capacitance, stood in both conveyors and the other blocks were
-schematics with their estimated wire loads; "schematic" means a block bench with no drawn block in it.
-The specification's rows come first, then the project's own rows from the design review. A missed row
-is on the pending list in `signoff/pending` with its cause, and the model row waits for the behavioural
-model. Rows with one corner are bounded at tt only; thd_mismatch and conveyor_gain_mismatch hold 20
-fixed-seed mismatch samples at tt.
+`tavdcc.toml` SIGNOFF OPEN, with all three planted faults caught, and the whole of `.ci/run` took 22
+minutes on 8 cores. `doc/results_table.py` typed the tables out of that run's values and netlists. The
+column "from" says what each row's bench simulated: "extracted core" means that the drawn `dccii_core`,
+extracted with its wiring capacitance, stood in both conveyors and the other blocks were schematics with
+their estimated wire loads; "schematic" means a block bench with no drawn block in it; "model and
+extracted core" is the model bench, which compares the model with the transistor filter. The column
+"model, tt" is the behavioural model's own figure at tt for the rows that it predicts. The
+specification's rows come first, then the project's own rows from the design review. A missed row is on
+the pending list in `signoff/pending` with its cause. Rows with one corner are bounded at tt only;
+thd_mismatch and conveyor_gain_mismatch hold 20 fixed-seed mismatch samples at tt.
 
-| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | from | status |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tuning_low | at most 0.8 | MHz | 0.36681 | 0.39671 | 0.21734 | 0.66754 | extracted core | met |
-| tuning_high | at least 1.8 | MHz | 3.3605 | 3.7292 | 1.9336 | 6.5564 | extracted core | met |
-| tuning_low_typical | at most 0.7 | MHz | 0.36681 |  |  |  | extracted core | met |
-| tuning_high_typical | at least 2 | MHz | 3.3605 |  |  |  | extracted core | met |
-| q_mid | 0.85 to 1.2 |  | 1.0027 | 0.99794 | 1.002 | 1.0027 | extracted core | met |
-| conveyor_gain | 0.97 to 1.03 |  | 0.99872 | 0.99754 | 0.99712 | 0.99874 | extracted core | met |
-| conveyor_bandwidth | at least 20 | MHz | 299.87 | 297.18 | 280.96 | 294.39 | extracted core | met |
-| conveyor_stability | at most 2 | dB | 1.0113 | 0.66011 | 1.3586 | 0.52502 | extracted core | met |
-| buffer_stability | at least 45 | deg | 79.367 | 85.593 | 80.805 | 77.34 | schematic | met |
-| thd | at most -46 | dB | -54.21 | -45.963 | -53.453 | -42.904 | extracted core | missed, pending |
-| thd_mismatch | at most -40 | dB | -55.52 to -41.24 (20 samples) |  |  |  | extracted core | met |
-| hd3 | at most -60 | dBc | -56.631 |  |  |  | extracted core | stretch, missed |
-| dynamic_range | at least 58 | dB | 57.561 | 58.16 | 55.484 | 60.014 | extracted core | missed, pending |
-| dynamic_range_stretch | at least 64 | dB | 57.561 | 58.16 | 55.484 | 60.014 | extracted core | stretch, missed |
-| power | at most 7.2 | mW | 7.1049 |  |  |  | extracted core | met |
-| function_typical | at least 12 | dB | 13.345 |  |  |  | extracted core | met |
-| function_corners | at least 10 | dB | 13.345 | 13.33 | 13.278 | 13.385 | extracted core | met |
-| model_agreement | at most 3 | % |  |  |  |  |  | not measured, pending |
-| sense_current | at least 0 | uA | 25.758 | 27.949 | 14.771 | 47.206 | extracted core | met |
-| stack_headroom | at least 0 | V | 0.073972 | 0.072507 | 0.055844 | 0.013508 | extracted core | met |
-| z_leg_margin | at least 0 | V | 0.13159 | 0.17957 | 0.13946 | 0.125 | extracted core | met |
-| conveyor_gain_mismatch | 0.97 to 1.03 |  | 0.9931 to 1.013 (20 samples) |  |  |  | extracted core | met |
-| x_impedance | at most 10 | ohm | 8.912 | 8.2996 | 14.773 | 6.7593 | extracted core | missed, pending |
-| window_bottom | at least 0 | V | 0.34647 | 0.062599 | 0.19715 | 0.47801 | schematic | met |
-| pair_r_ratio | at most 3 |  | 2.0556 | 1.9501 | 2.634 | 1.5514 | schematic | met |
-| dac_tap_error | at most 1 | % | 0.42501 | 0.4249 | 0.4249 | 0.42511 | schematic | met |
-| bias_copy_error | at most 2 | % | 1.0965 | 0.82507 | 0.77183 | 1.4392 | schematic | met |
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | from | model, tt | status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tuning_low | at most 0.8 | MHz | 0.36681 | 0.39671 | 0.21734 | 0.66754 | extracted core | 0.36631 | met |
+| tuning_high | at least 1.8 | MHz | 3.3605 | 3.7292 | 1.9336 | 6.5564 | extracted core | 3.3686 | met |
+| tuning_low_typical | at most 0.7 | MHz | 0.36681 |  |  |  | extracted core | 0.36631 | met |
+| tuning_high_typical | at least 2 | MHz | 3.3605 |  |  |  | extracted core | 3.3686 | met |
+| q_mid | 0.85 to 1.2 |  | 1.0027 | 0.99793 | 1.002 | 1.0027 | extracted core | 0.99853 | met |
+| conveyor_gain | 0.97 to 1.03 |  | 0.99872 | 0.99754 | 0.99712 | 0.99874 | extracted core |  | met |
+| conveyor_bandwidth | at least 20 | MHz | 299.87 | 297.18 | 280.96 | 294.39 | extracted core |  | met |
+| conveyor_stability | at most 2 | dB | 1.0113 | 0.66011 | 1.3586 | 0.52502 | extracted core |  | met |
+| buffer_stability | at least 45 | deg | 79.367 | 85.593 | 80.805 | 77.34 | schematic |  | met |
+| thd | at most -46 | dB | -54.21 | -45.963 | -53.453 | -42.904 | extracted core | -65.627 | missed, pending |
+| thd_mismatch | at most -40 | dB | -55.52 to -41.24 (20 samples) |  |  |  | extracted core |  | met |
+| hd3 | at most -60 | dBc | -56.631 |  |  |  | extracted core |  | stretch, missed |
+| dynamic_range | at least 58 | dB | 57.561 | 58.16 | 55.484 | 60.014 | extracted core |  | missed, pending |
+| dynamic_range_stretch | at least 64 | dB | 57.561 | 58.16 | 55.484 | 60.014 | extracted core |  | stretch, missed |
+| power | at most 7.2 | mW | 7.1049 |  |  |  | extracted core |  | met |
+| function_typical | at least 12 | dB | 13.345 |  |  |  | extracted core |  | met |
+| function_corners | at least 10 | dB | 13.345 | 13.33 | 13.278 | 13.385 | extracted core |  | met |
+| model_agreement | at most 3 | % | 0.24121 | 0.53085 | 0.36986 | 0.6326 | model and extracted core |  | met |
+| sense_current | at least 0 | uA | 25.758 | 27.949 | 14.771 | 47.206 | extracted core |  | met |
+| stack_headroom | at least 0 | V | 0.073972 | 0.072507 | 0.055844 | 0.013508 | extracted core |  | met |
+| z_leg_margin | at least 0 | V | 0.13159 | 0.17957 | 0.13946 | 0.125 | extracted core |  | met |
+| conveyor_gain_mismatch | 0.97 to 1.03 |  | 0.9931 to 1.013 (20 samples) |  |  |  | extracted core |  | met |
+| x_impedance | at most 10 | ohm | 8.912 | 8.2996 | 14.773 | 6.7593 | extracted core |  | missed, pending |
+| window_bottom | at least 0 | V | 0.34647 | 0.062599 | 0.19715 | 0.47801 | schematic |  | met |
+| pair_r_ratio | at most 3 |  | 2.0556 | 1.9501 | 2.634 | 1.5514 | schematic |  | met |
+| dac_tap_error | at most 1 | % | 0.42501 | 0.4249 | 0.4249 | 0.42511 | schematic |  | met |
+| bias_copy_error | at most 2 | % | 1.0965 | 0.82507 | 0.77183 | 1.4392 | schematic |  | met |
 
 The drawn core alone (`signoff/dccii_core.toml`, zero DRC errors, LVS matched, the planted layout fault
 caught):
 
-| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | from | status |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| conveyor_bandwidth | at least 20 | MHz | 299.87 | 297.18 | 280.96 | 294.39 | extracted core | met |
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | from | model, tt | status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| conveyor_bandwidth | at least 20 | MHz | 299.87 | 297.18 | 280.96 | 294.39 | extracted core |  | met |
+
+The model bench at each corner, model / transistor (same run). The model's THD holds only the pairs'
+own second harmonic, and its noise treats a conveyor's two Z outputs as uncorrelated (design notes,
+Model); neither bounds a row.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| f0 at code 0 | MHz | 0.3663 / 0.3668 | 0.3946 / 0.3967 | 0.2165 / 0.2173 | 0.6675 / 0.6675 |
+| f0 at code 16 | MHz | 2.023 / 2.022 | 2.25 / 2.247 | 1.183 / 1.185 | 3.824 / 3.823 |
+| f0 at code 31 | MHz | 3.369 / 3.36 | 3.741 / 3.729 | 1.932 / 1.934 | 6.598 / 6.556 |
+| Q at code 16 |  | 0.9985 / 1.003 | 0.9928 / 0.9979 | 0.9995 / 1.002 | 0.9932 / 1.003 |
+| THD at 0.5 Vpp, code 16 | dB | -65.63 / -54.21 | -43.14 / -45.96 | -56.55 / -53.45 | -41.41 / -42.9 |
+| output noise, 0.1 to 10 MHz | nA | 67.51 / 53.73 | 69.48 / 53.67 | 52.19 / 43.75 | 89.94 / 66.36 |
 
 ![dccii_core layout](doc/layout_dccii_core.png)
 
