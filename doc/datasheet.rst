@@ -183,6 +183,29 @@ dashed line is 1%, the level at which the bench takes the output for the dynamic
 The output noise current density at tt, mid code, with the 25 ohm sources and the load in the bench;
 the dynamic range integrates it from 0.1 to 10 MHz, with the load's own noise left out.
 
+Model records
+~~~~~~~~~~~~~
+
+The behavioural model gives what CI does not run on transistors (``make model_records``, model bench at
+the four corners on commit 741e711, ``records/model.md``): f0 at every code, the largest peak
+differential input at f0 before a conveyor's class-A X stage clips, and the spread of f0 at code 0 from
+the two buffers' offsets at the plan's 1.9 mV sigma each. All figures are from the model:
+
+::
+
+    | corner | f0 code 0 (MHz) | f0 code 16 (MHz) | f0 code 31 (MHz) | rising steps | largest input code 0 (mV peak) | largest input code 16 (mV peak) | largest input code 31 (mV peak) | f0 sigma code 0 (%) |
+    | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+    | tt | 0.3663 | 2.023 | 3.369 | 31 of 31 | 494.4 (A) | 281.9 (A) | 204.5 (A) | 5.254 |
+    | ss_cold | 0.3946 | 2.25 | 3.741 | 31 of 31 | 461 (A) | 265 (A) | 189.2 (A) | 5.84 |
+    | ss_hot | 0.2165 | 1.183 | 1.932 | 31 of 31 | 447.3 (A) | 262.5 (A) | 193 (A) | 5.766 |
+    | ff_cold | 0.6675 | 3.824 | 6.598 | 31 of 31 | 563.1 (A) | 297.8 (A) | 205.1 (B) | 4.887 |
+
+f0 rises with every code at every corner. At mid code and tt the model puts the clip at 282 mV peak
+differential in conveyor A; on transistors THD passes 1% between 0.288 and 0.306 V and jumps at 0.325 V
+(dynamic_range bench, extracted core), so the model reads about 10% low there. The clip falls with the
+code, to about 200 mV at code 31. On transistors, f0 at code 0 at ff_cold spreads 7.0% sigma over 18
+mismatch samples (``records/code0.md``), of which the model gives 4.9% to the buffers.
+
 Logic
 -----
 

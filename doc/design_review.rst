@@ -89,7 +89,7 @@ pair_dc, cm_ref_dc, dac_dc, bias_dc and buffer_loop simulate schematics only.
      - At code 31 the peak channel current exceeded a K-only IX, so the X stages cut off at the top code.
      - major
      - IX from a replica with its gate at VG1 and the half-window across its channel.
-     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. sense_min_ua as for R1. At code 31 and 0.5 Vpp at f0 (bench thd_code31, ``make code31``, extracted core, commit d94201f) the least sense current is 41.2 uA at tt (f0 3.36 MHz) and 74.8 uA at ff_cold (6.55 MHz), so the X stages do not cut off at the top code. THD there is -38.4 dB at tt and -37.5 dB at ff_cold, nearly all HD2, and the least stack margin is 0.030 V at tt and -0.049 V at ff_cold, both in conveyor A's X-stage input device XMinput1: with pair A's gates 0.1 V above the string's levels (G5), pair A's VG1 reaches 3.25 V at code 31 and tt, and its channel and X stage lose the room they had (after the first THD attempt, commit deb64d4, the same run gave -44.2 and -37.6 dB). No row bounds THD at code 31; the datasheet gives it. The isolbox with pair A's bulk on P, which the plan names for this case, is not built.
+     - thd bench ``sense_min_ua``. A large-signal run at code 31 at tt and ff_cold. sense_min_ua as for R1. At code 31 and 0.5 Vpp at f0 (bench thd_code31, ``make code31``, extracted core, commit d94201f) the least sense current is 41.2 uA at tt (f0 3.36 MHz) and 74.8 uA at ff_cold (6.55 MHz), so the X stages do not cut off at the top code. THD there is -38.4 dB at tt and -37.5 dB at ff_cold, nearly all HD2, and the least stack margin is 0.030 V at tt and -0.049 V at ff_cold, both in conveyor A's X-stage input device XMinput1: with pair A's gates 0.1 V above the string's levels (G5), pair A's VG1 reaches 3.25 V at code 31 and tt, and its channel and X stage lose the room they had (after the first THD attempt, commit deb64d4, the same run gave -44.2 and -37.6 dB). No row bounds THD at code 31; the datasheet gives it. The isolbox with pair A's bulk on P, which the plan names for this case, is not built. The model (``make model_records``, commit 741e711) puts the class-A clip at 494, 282 and 205 mV peak differential at codes 0, 16 and 31 at tt, about 10% under the transistor filter's at mid code.
    * - R15
      - Two buffers at 3 mV offset sigma move f0 at code 0 by 7.5% at 3.6 V.
      - minor
@@ -119,7 +119,7 @@ pair_dc, cm_ref_dc, dac_dc, bias_dc and buffer_loop simulate schematics only.
      - ff_cold, code 0, 20 fixed-seed samples: f0 spreads with a sigma of 14.5%, twice what R15 allowed for the buffers, and the worst sample comes within 1.3% of the 0.8 MHz limit. A normal fit puts about 8% of parts above it.
      - major
      - None yet. At code 0 each pair device conducts about ten times G, so the mismatch between the two devices of a pair and between the X1 and X2 copies of its conveyor acts about ten times over on G, as an offset in the effective gate difference. Larger pair devices, or a code 0 tap about one sigma lower, are the candidates.
-     - Tuning bench at ff_cold over 20 samples (``make code0``, commit deb64d4): worst 0.790 MHz, mean 0.666 MHz. f0 at mid code follows f0 at code 0 with a correlation of 0.94. On the present design (extracted core, commit d94201f) the spread has halved to 7.0% and the worst of 18 samples is 0.746 MHz (R15); no change was made for it, and the model's figure of the buffers' share is in the model records.
+     - Tuning bench at ff_cold over 20 samples (``make code0``, commit deb64d4): worst 0.790 MHz, mean 0.666 MHz. f0 at mid code follows f0 at code 0 with a correlation of 0.94. On the present design (extracted core, commit d94201f) the spread has halved to 7.0% and the worst of 18 samples is 0.746 MHz (R15); no change was made for it, and the model gives the buffers' share at their 1.9 mV budget as 4.9% at ff_cold (``make model_records``, commit 741e711).
    * - C3
      - Crossings: ss devices with bcs passives at -40 and 85 C, ff devices with wcs passives at 3.6 V and -40 C and at 3.0 V and 85 C, ff devices at 85 C and 3.0 V, and ss_cold. The X impedance is 14.3 to 15.1 ohm at the three hot crossings and the window bottom -0.102 V with ss devices and bcs passives, cold.
      - major
