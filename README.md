@@ -41,9 +41,9 @@ the spread of f0 at code 0 from the buffers' offsets. `doc/datasheet.rst` is the
 
 ## Results
 
-The figures come from one run of `.ci/run` in a clean clone of commit ba2e0b4 on 2026-12-25, which ran
+The figures come from one run of `.ci/run` in a clean clone of commit 08d9a5d on 2026-12-25, which ran
 `signoff run` (signoff 1.6c) on both configurations: `dccii_core.toml` ended SIGNOFF PASS and
-`tavdcc.toml` SIGNOFF OPEN, with all three planted faults caught, and the whole of `.ci/run` took 22
+`tavdcc.toml` SIGNOFF OPEN, with all three planted faults caught, and the whole of `.ci/run` took 23
 minutes on 8 cores. `doc/results_table.py` typed the tables out of that run's values and netlists. The
 column "from" says what each row's bench simulated: "extracted core" means that the drawn `dccii_core`,
 extracted with its wiring capacitance, stood in both conveyors and the other blocks were schematics with
