@@ -205,27 +205,34 @@ def refine(folder, simulate_step, count=BISECTIONS):
     return steps
 
 
-def measure(folder):
-    frequency = read_value(folder / "dr_fin.txt")
-    noise_total = read_value(folder / "dr_noise_total.txt")
-    noise_frequency, density, devices = read_noise(folder / "dr_noise.txt")
+def filter_noise(folder, spectrum="dr_noise.txt", total="dr_noise_total.txt"):
+    """The filter's output noise in A rms over BAND with the load's own left out, and the squares of
+    each group, from a .noise run's spectra and ngspice's own total, which must agree."""
+    noise_total = read_value(folder / total)
+    noise_frequency, density, devices = read_noise(folder / spectrum)
     noise = rms_band(noise_frequency, density, *BAND)
     if not 0.8 < noise / noise_total < 1.25:
         raise MeasurementError(f"integrated noise {noise:.3g} A disagrees with ngspice's {noise_total:.3g} A")
     devices = schematic_names(devices, read_devices(folder / "core_devices.txt"))
     squares = group_noise(noise_frequency, density, devices)
     # The load's own noise is left out
-    filter_noise = np.sqrt(max(noise ** 2 - squares["load"], 0.0))
-    if filter_noise <= 0:
+    rest = np.sqrt(max(noise ** 2 - squares["load"], 0.0))
+    if rest <= 0:
         raise MeasurementError("no noise left once the load is taken out")
+    return rest, squares
+
+
+def measure(folder):
+    frequency = read_value(folder / "dr_fin.txt")
+    noise, squares = filter_noise(folder)
     steps = read_steps(folder)
     outputs, distortion = zip(*(step_figures(folder, frequency, step) for step in steps))
     peak = one_percent_amplitude(steps, outputs, distortion)
-    results = {"noise_na": filter_noise * 1e9, "noise_load_na": np.sqrt(squares["load"]) * 1e9}
+    results = {"noise_na": noise * 1e9, "noise_load_na": np.sqrt(squares["load"]) * 1e9}
     for name, _ in GROUPS:
         if name != "load":
             results[f"noise_{name}_na"] = np.sqrt(squares[name]) * 1e9
-    results.update({"i_1pct_peak_ua": peak * 1e6, "dr_db": 20 * np.log10(peak / np.sqrt(2) / filter_noise)})
+    results.update({"i_1pct_peak_ua": peak * 1e6, "dr_db": 20 * np.log10(peak / np.sqrt(2) / noise)})
     return results
 
 

@@ -25,11 +25,11 @@ from pathlib import Path
 import numpy as np
 
 from . import thd, tuning
-from .dr import BAND, read_noise, schematic_names, group_noise
+from .dr import filter_noise, read_noise, schematic_names
 from .figures import print_figures
 from .probes import core_names, device_lines, read_devices
 from .run import MID_CODE, deck, probe_files, settle, simulate, spiceinit
-from .spectrum import MeasurementError, read_value, read_wrdata, rms_band
+from .spectrum import MeasurementError, read_wrdata
 
 CODES = range(32)
 FIGURE_CODES = (0, 16, 31)
@@ -61,11 +61,17 @@ def read_rows(path, columns, count):
     return rows
 
 
-def read_dac(path):
-    """Gate levels at every code: code -> (VG1, VG2, VG1A, VG2A, VG1B, VG2B)."""
-    rows = read_rows(path, 7, len(CODES))
+def read_codes(path, columns):
+    """Rows of a deck's file with one row a code, its first column the code, every code once."""
+    rows = read_rows(path, columns, len(CODES))
     if sorted(int(code) for code in rows[:, 0]) != list(CODES) or np.any(rows[:, 0] != np.round(rows[:, 0])):
         raise MeasurementError(f"{path}: the codes are not 0 to 31 once each")
+    return rows
+
+
+def read_dac(path):
+    """Gate levels at every code: code -> (VG1, VG2, VG1A, VG2A, VG1B, VG2B)."""
+    rows = read_codes(path, 7)
     levels = {int(row[0]): tuple(row[1:]) for row in rows}
     for code, (vg1, vg2, vg1a, vg2a, vg1b, vg2b) in levels.items():
         if not (vg1 > vg2 and vg1a > vg2a and vg1b > vg2b):
@@ -75,9 +81,7 @@ def read_dac(path):
 
 def read_cm_ref(path):
     """cm_ref at every code: code -> {vcmo_v, vtop_v, ix_a_a, ix_b_a}."""
-    rows = read_rows(path, 5, len(CODES))
-    if sorted(int(code) for code in rows[:, 0]) != list(CODES) or np.any(rows[:, 0] != np.round(rows[:, 0])):
-        raise MeasurementError(f"{path}: the codes are not 0 to 31 once each")
+    rows = read_codes(path, 5)
     references = {}
     for code, vcmo, vtop, ix_a, ix_b in rows:
         if not (0 < vcmo < vtop and ix_a > 0 and ix_b > 0):
@@ -248,13 +252,14 @@ def blocks(folder, corner, temp_c, vdd_v):
     conveyors, loads = read_conveyors(folder, read_devices(folder / "model_core_devices.txt"))
     c1 = caps["c1_units"] + caps["c1_wire"] + caps["c1_clamps"] + loads["cza_xa"] + loads["cy_xb"]
     c2 = caps["c2_units"] + caps["c2_wire"] + caps["c2_clamps"] + loads["czb_xa"] + loads["cza_xb"] + loads["cy_xa"]
+    ratio = x_bias_ratio()
     table = {
         "corner": corner, "temp_c": float(temp_c), "vdd_v": float(vdd_v),
         "source_ohm": SOURCE_OHM,
         "c1_f": c1, "c2_f": c2,
         # The model's IX is the X stage's bias, the pin current times the conveyor's mirror ratio
-        "cm_ref": {"vcmo_v": reference["vcmo_v"], "ix_a_a": x_bias_ratio() * reference["ix_a_a"],
-                   "ix_b_a": x_bias_ratio() * reference["ix_b_a"]},
+        "cm_ref": {"vcmo_v": reference["vcmo_v"], "ix_a_a": ratio * reference["ix_a_a"],
+                   "ix_b_a": ratio * reference["ix_b_a"]},
         "codes": {str(code): {"dvg_v": levels[code][0] - levels[code][1], "vcmo_v": references[code]["vcmo_v"],
                               **pairs[code]} for code in CODES},
     }
@@ -332,16 +337,7 @@ def run_blocks(folder, header, netlist):
 
 def transistor_noise(folder):
     """The filter's output noise in A rms over the band, the load's own left out, as the dynamic_range bench."""
-    frequency, density, devices = read_noise(folder / "model_noise.txt")
-    total = read_value(folder / "model_noise_total.txt")
-    noise = rms_band(frequency, density, *BAND)
-    if not 0.8 < noise / total < 1.25:
-        raise MeasurementError(f"integrated noise {noise:.3g} A disagrees with ngspice's {total:.3g} A")
-    squares = group_noise(frequency, density, schematic_names(devices, read_devices(folder / "core_devices.txt")))
-    filter_noise = np.sqrt(max(noise ** 2 - squares["load"], 0.0))
-    if filter_noise <= 0:
-        raise MeasurementError("no noise left once the load is taken out")
-    return filter_noise
+    return filter_noise(folder, "model_noise.txt", "model_noise_total.txt")[0]
 
 
 def transistor(folder):
