@@ -175,6 +175,11 @@ with parameters from block runs at the same corner (bench model).
   carries each path's complex gain and X impedance (measured with the pairs off), each code at its own
   VCMO, and INP and INN as nodes behind the source resistors. It meets the transistor f0 within 0.24,
   0.53, 0.37 and 0.63% at tt, ss_cold, ss_hot and ff_cold (model bench, one corner a run).
+- **X bias taken at the pin.** The first model records put the class-A clip at 70 mV peak differential at
+  mid code and tt, while the transistor filter passes 0.3 V. The table held cm_ref's IX pin current, and
+  the conveyor's X stage runs at four times it (XMix1 over the pin diode XMix_diode). The model bench now
+  reads that ratio from the conveyor's schematic and writes the X stage's bias; the clip moved to 282 mV
+  (``make model_records``, commit 741e711). No row used the figure.
 - **What the model leaves out.** Its THD holds only the pairs' own HD2 (the copy paths, the X-node error
   and HD3 are not in it), so it reads -65.6 dB at tt against the transistor's -54.2 dB; its noise treats
   the two Z outputs of a conveyor as uncorrelated and reads 15 to 35% above the transistor figure. Both
