@@ -15,7 +15,7 @@ CORE_GDS := build/layout/dccii_core.gds
 CORE_LAYERS := Activ pSD NWell Metal1 Metal2 Metal3 Metal4 Metal5
 
 .PHONY: all tables layout picture main signoff test check conveyor_hd $(BLOCK_BENCHES) $(FILTER_BENCHES)
-.PHONY: codes codes_corners code31 code0 crossings model_records records plots
+.PHONY: codes codes_corners code31 code0 power_codes crossings model_records records plots
 
 all: tables layout
 
@@ -79,6 +79,11 @@ code0: layout
 	signoff sim records/tavdcc_records.toml tuning --corner ff_cold --samples 20 -j $(JOBS) --out $(RECORDS)/code0; \
 	status=$$?; $(PYTHON) -m tavdcc.records code0 $(COMMIT) $(RECORDS)/code0 > records/code0.md.new || exit 1; mv records/code0.md.new records/code0.md; exit $$status
 
+# Supply power at every code, typical corner
+power_codes: layout
+	signoff sim $(CONFIG) power_codes --corner tt -j 1 --out $(RECORDS)/power; status=$$?; \
+	$(PYTHON) -m tavdcc.records power $(COMMIT) $(RECORDS)/power > records/power.md.new || exit 1; mv records/power.md.new records/power.md; exit $$status
+
 # The model bench at four corners and its table
 model_records: layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out $(RECORDS)/model; status=$$?; \
@@ -93,4 +98,4 @@ crossings: layout
 	$(PYTHON) -m tavdcc.records crossings $(COMMIT) $(RECORDS)/crossings $(RECORDS)/crossings_fast_hot_low \
 	  > records/crossings.md.new || exit 1; mv records/crossings.md.new records/crossings.md; [ $$first -eq 0 ] && [ $$second -eq 0 ]
 
-records: codes_corners code31 code0 crossings model_records
+records: codes_corners code31 code0 power_codes crossings model_records

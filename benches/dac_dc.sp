@@ -3,7 +3,7 @@ DC levels of tune_dac at codes 0, 16 and 31
 .include ../cells/tune_dac.spice
 
 Vsupply VDD 0 {vdd}
-Xdac D4 D3 D2 D1 D0 VG1 VG2 VG1A VG2A VG1B VG2B IB1 IB2 VDD 0 tune_dac
+Xdac D4 D3 D2 D1 D0 VG1 VG2 VGM VG1A VG2A VG1B VG2B IB1 IB2 VDD 0 tune_dac
 
 * BIAS
 Ibias1 IB1 0 10u

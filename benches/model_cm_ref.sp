@@ -1,6 +1,6 @@
 model_cm_ref: VCMO, VTOP and the X bias of cm_ref at the DAC's levels of every code, for the behavioural model
 * The runner includes model_gates.inc, which sets the lists vg1 and vg2 of codes 0 to 31 from the tune_dac run.
-* VCMO follows the gates, about 70 mV from code 0 to mid code at tt, and each pair's channel sits there
+* The IX replica's gate sits on the string's mid-code tap at every code, taken here as VG1 at code 16.
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -33,7 +33,7 @@ XRlb vdd rb 0 rppd w=1u l=60u b=0 $ as XRla
 let code = 0
 while code < 32
   let k = code + 1
-  alter Vg1 dc = $vg1[$&k]
+  alter Vg1 dc = $vg1[17]
   alter Vg2 dc = $vg2[$&k]
   op
   let vcmo = v(vcmo)

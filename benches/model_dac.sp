@@ -2,7 +2,7 @@ model_dac: tune_dac levels at every code 0 to 31, for the behavioural model
 .include ../cells/tune_dac.spice
 
 Vsupply VDD 0 {vdd}
-Xdac D4 D3 D2 D1 D0 VG1 VG2 VG1A VG2A VG1B VG2B IB1 IB2 VDD 0 tune_dac
+Xdac D4 D3 D2 D1 D0 VG1 VG2 VGM VG1A VG2A VG1B VG2B IB1 IB2 VDD 0 tune_dac
 
 * BIAS
 * The bias tree's two 10 uA DAC buffer copies

@@ -1,4 +1,4 @@
-.subckt cm_ref VG1 VG2 VCMO VTOP IX_A IX_B IB VDD VSS
+.subckt cm_ref VGM VG2 VCMO VTOP IX_A IX_B IB VDD VSS
 
 * BIAS INPUT
 XMpin IB IB VDD VDD sg13_hv_pmos w=10u l=4u ng=5 $ five 2 uA units
@@ -15,8 +15,10 @@ XMtop1 VDD VG2 VTOP VSS sg13_hv_nmos w=17.5u l=4u ng=2 $ pair size
 XMtop2 VDD VG2 VTOP VSS sg13_hv_nmos w=17.5u l=4u ng=2 $ pair size
 
 * PEAK CURRENT REPLICA
-* One eighth of a pair device, gate at VG1, half-window across its channel
-XMix VTOP VG1 sense VSS sg13_hv_nmos w=2.1875u l=4u ng=1 $ pair width / 8
+* One eighth of a pair device with the half-window across its channel. Its gate
+* sits at mid code's VG1 (the string's TAP16) at every code, so IX and the supply
+* power do not rise with the code.
+XMix VTOP VGM sense VSS sg13_hv_nmos w=2.1875u l=4u ng=1 $ pair width / 8
 
 * HALF-WINDOW DIVIDER
 * Equal rhigh units, 3 of 19 below the tap. The amplifier holds tap at VTOP, so

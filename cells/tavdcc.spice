@@ -3,10 +3,10 @@
 
 * BIAS
 Xbias IREF IB_A IB_B IB_DAC1 IB_DAC2 IB_CM VDD VSS bias_tree
-Xcm VG1 VG2 VCMO VTOP IX_A IX_B IB_CM VDD VSS cm_ref
+Xcm VGM VG2 VCMO VTOP IX_A IX_B IB_CM VDD VSS cm_ref
 
 * TUNING
-Xdac D4 D3 D2 D1 D0 VG1 VG2 VG1A VG2A VG1B VG2B IB_DAC1 IB_DAC2 VDD VSS tune_dac
+Xdac D4 D3 D2 D1 D0 VG1 VG2 VGM VG1A VG2A VG1B VG2B IB_DAC1 IB_DAC2 VDD VSS tune_dac
 
 * CONVEYORS
 * Each pair has its own gate levels. B takes its gates crossed, so its outputs carry -G2 (V_INN - V1)
@@ -49,4 +49,5 @@ XW8 VG1A VSS cparasitic c=40f
 XW9 VG2A VSS cparasitic c=40f
 XW10 VG1B VSS cparasitic c=40f
 XW11 VG2B VSS cparasitic c=40f
+XW12 VGM VSS cparasitic c=40f
 .ends

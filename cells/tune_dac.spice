@@ -1,8 +1,8 @@
-.subckt tune_dac D4 D3 D2 D1 D0 VG1 VG2 VG1A VG2A VG1B VG2B IB1 IB2 VDD VSS
+.subckt tune_dac D4 D3 D2 D1 D0 VG1 VG2 VGM VG1A VG2A VG1B VG2B IB1 IB2 VDD VSS
 * Children dac_string and dac_buffer come from the deck
 
 * STRING
-Xstring D4 D3 D2 D1 D0 TAP VG2T VDD VSS dac_string
+Xstring D4 D3 D2 D1 D0 TAP VG2T VGM VDD VSS dac_string
 XWtap TAP VSS cparasitic c=20f
 XWfixed VG2T VSS cparasitic c=20f
 
@@ -14,7 +14,8 @@ XWdrive1 DRIVE1 VSS cparasitic c=20f
 XWdrive2 DRIVE2 VSS cparasitic c=20f
 
 * REFERENCE GATES
-* VG1 and VG2 sit at the string's levels and set the window and IX in cm_ref
+* VG1 and VG2 sit at the string's levels. VG2 sets the window in cm_ref, and
+* VG1 gives buffer 1 the same load as buffer 2.
 XRiso1 DRIVE1 VG1 VSS rppd w=1u l=80u b=0      $ about 21 kohm, hides the decoupling from the buffer
 XRiso2 DRIVE2 VG2 VSS rppd w=1u l=80u b=0      $ matched to XRiso1
 XCdec1 VG1 VSS cap_cmim w=73u l=73u            $ 8 pF

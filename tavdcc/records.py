@@ -5,6 +5,7 @@
     python3 -m tavdcc.records code0 COMMIT FOLDER
     python3 -m tavdcc.records crossings COMMIT FOLDER [FOLDER ...]
     python3 -m tavdcc.records model COMMIT FOLDER [FOLDER ...]
+    python3 -m tavdcc.records power COMMIT FOLDER
 
 Each prints a Markdown table whose first lines name the runs and the commit.
 """
@@ -17,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from .model import code0_spread, f0_codes, largest_input, read_blocks
+from .power import powers
 from .run import CODES, figures
 from .spectrum import MeasurementError
 
@@ -246,12 +248,42 @@ def model(commit, *folders):
     return "\n".join(lines) + "\n"
 
 
-TABLES = {"codes": codes, "code31": code31, "code0": code0, "crossings": crossings, "model": model}
+def limit(name, key):
+    """A bound of a row of the filter's configuration, with what it includes."""
+    found = [row for row in rows(ROOT / "signoff" / "tavdcc.toml") if row["name"] == name]
+    if len(found) != 1 or key not in found[0]:
+        raise MeasurementError(f"no single row {name} with a {key} in the filter's configuration")
+    return found[0][key]
+
+
+def power(commit, folder):
+    found = runs(folder, "power_codes")
+    bound = limit("power", "max")
+    corners = sorted(found)
+    tables = {corner: powers(found[corner]) for corner in corners}
+    lines = heading("the bench power_codes (the power deck at every code, each code from its own ramp, "
+                    "the 50 uA reference counted)", commit, simulated(folder, "power_codes"))
+    lines += ["| code | " + " | ".join(f"power {corner} (mW)" for corner in corners) + " |",
+              "| --- | " + " | ".join("---" for _ in corners) + " |"]
+    for code in CODES:
+        lines.append(f"| {code} | " + " | ".join(number(tables[corner][code]) for corner in corners) + " |")
+    lines.append("")
+    for corner in corners:
+        table = tables[corner]
+        largest = max(CODES, key=lambda code: table[code])
+        least = min(CODES, key=lambda code: table[code])
+        over = sum(value > bound for value in table.values())
+        lines.append(f"- {corner}: largest {number(table[largest])} mW at code {largest}, least "
+                     f"{number(table[least])} mW at code {least}; {over} of {len(CODES)} codes above {bound:g} mW.")
+    return "\n".join(lines) + "\n"
+
+
+TABLES = {"codes": codes, "code31": code31, "code0": code0, "crossings": crossings, "model": model, "power": power}
 
 
 def main(argv):
     if len(argv) < 4 or argv[1] not in TABLES or (argv[1] not in ("crossings", "model") and len(argv) != 4):
-        print("usage: python3 -m tavdcc.records codes|code31|code0|crossings|model COMMIT FOLDER [FOLDER ...]",
+        print("usage: python3 -m tavdcc.records codes|code31|code0|crossings|model|power COMMIT FOLDER [FOLDER ...]",
               file=sys.stderr)
         return 2
     try:

@@ -144,3 +144,32 @@ def test_model_table_refuses_one_corner_twice():
     folder = CASES / "model_records" / "tt"
     with pytest.raises(MeasurementError):
         records.model("x", folder, folder)
+
+
+# POWER AT EVERY CODE
+def power_figures(value):
+    return "".join(f"power_code{code}_mw = {value(code):g}\n" for code in range(32))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_power_table_finds_the_largest_and_least_code_in_either_order(tmp_path, rising):
+    write_run(tmp_path, "power_codes", "tt", power_figures(lambda code: 4 + 0.1 * (code if rising else 31 - code)),
+              netlist="* dccii_core extracted by Magic\n")
+    text = records.power("abc1234", tmp_path)
+    assert "All figures are from the extracted core." in text
+    high, low = (31, 0) if rising else (0, 31)
+    assert f"- tt: largest 7.1 mW at code {high}, least 4 mW at code {low}; 0 of 32 codes above 7.2 mW." in text
+    assert f"| {high} | 7.1 |" in text
+
+
+def test_power_table_counts_codes_over_the_limit(tmp_path):
+    write_run(tmp_path, "power_codes", "tt", power_figures(lambda code: 7.0 + 0.02 * code))
+    text = records.power("x", tmp_path)
+    # 7.0 + 0.02 code passes 7.2 mW above code 10
+    assert "- tt: largest 7.62 mW at code 31, least 7 mW at code 0; 21 of 32 codes above 7.2 mW." in text
+
+
+def test_power_table_fails_on_a_missing_code(tmp_path):
+    write_run(tmp_path, "power_codes", "tt", power_figures(lambda code: 7.0).replace("power_code17_mw = 7\n", ""))
+    with pytest.raises(MeasurementError):
+        records.power("x", tmp_path)
