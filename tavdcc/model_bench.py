@@ -9,8 +9,9 @@ Block decks (one thread each, in the run folder):
     model_caps      the cap_cmim units, wire loads and start-up clamps of C1 and C2
     model_conveyor  both dccii_core conveyors at mid code: each X path's gains to ZA and ZB and its
                     X impedance with the pairs off, Z and Y loads, Z noise
-The transistor filter runs from the start-up ramp's settled state at mid code: the tuning deck
-(codes 16, 31, 0), the noise deck (model_noise) and the thd deck.
+The transistor filter runs from the start-up ramp's settled state at mid code: the noise deck
+(model_noise) and the thd deck. The tuning deck runs at codes 31, 0 and 16, each from its own ramp,
+in the folder tuning/.
 
     C1 = 4 units + wire load + clamps 1 and 3 + C(ZA of A) + C(Y of B)           (node V1)
     C2 = 4 units + wire load + clamps 2 and 4 + C(ZB of A) + C(ZA of B) + C(Y of A)  (node V2)
@@ -28,7 +29,7 @@ from . import thd, tuning
 from .dr import filter_noise, read_noise, schematic_names
 from .figures import print_figures
 from .probes import core_names, device_lines, read_devices
-from .run import MID_CODE, deck, probe_files, settle, simulate, spiceinit
+from .run import MID_CODE, deck, probe_files, settle, simulate, spiceinit, tuning_codes
 from .spectrum import MeasurementError, read_wrdata
 
 CODES = range(32)
@@ -344,7 +345,7 @@ def transistor(folder):
     """f0 at codes 0, 16 and 31, Q at mid code, THD and noise of the transistor filter."""
     results = {}
     for code in FIGURE_CODES:
-        f0, q, _, _ = tuning.response(folder / f"tuning_{code}.txt")
+        f0, q, _, _ = tuning.response(folder / "tuning" / f"tuning_{code}.txt")
         results[code] = f0
         if code == MID_CODE:
             results["q"] = q
@@ -416,8 +417,11 @@ def run(folder, header, netlist, pdk_root, corner, temp_c, vdd_v):
         run_blocks(folder, header, netlist)
         done.wait()
         if settled.get("path"):
-            for name in ("tuning", "model_noise"):
-                simulate(deck(name, includes + [settled["path"]], folder), folder)
+            simulate(deck("model_noise", includes + [settled["path"]], folder), folder)
+            codes = folder / "tuning"
+            codes.mkdir(exist_ok=True)
+            spiceinit(codes, pdk_root)
+            tuning_codes(codes, includes)
     except Exception as error:
         failures.append(f"blocks: {error}")
     worker.join()

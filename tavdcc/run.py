@@ -12,8 +12,9 @@ fingers under names of its own. The runner writes the lists that a deck loops ov
 (probes.inc) and the map from those names back to the schematic's (core_devices.txt).
 
 The start-up runs at mid code unless a bench is given another (--code N moves the
-bench deck's static code pins too). The code sweep (codes) starts every code
-from its own ramp in a folder of its own.
+bench deck's static code pins too). The tuning deck runs at codes 31, 0 and 16,
+each from its own ramp, and the code sweep (codes) starts every code from its own
+ramp in a folder of its own.
 """
 import os
 import re
@@ -78,6 +79,9 @@ PROBES = {
 # Codes of the DAC; the start-up and every bench run at mid code unless told otherwise
 CODES = range(32)
 MID_CODE = 16
+# Codes of the tuning bench, each from its own start-up ramp. Newton's method from mid code's state
+# to code 31 failed at ss_cold. Mid code comes last, so its settled state is the one left in the folder.
+TUNING_CODES = (31, 0, 16)
 # A bench's static code pin, Vc4 to Vc0 between c4 to c0 and ground, at VDD or at zero
 CODE_PIN = re.compile(r"^Vc([0-4])\s+c([0-4])\s+0\s+(\{vdd\}|0)\s*$", re.IGNORECASE)
 
@@ -235,17 +239,30 @@ def settle(folder, includes, code):
     return settled
 
 
+def tuning_codes(folder, includes):
+    """The tuning deck at each of TUNING_CODES from its own start-up ramp, as tuning_CODE.txt; mid code's
+    settled state."""
+    for code in TUNING_CODES:
+        settled = settle(folder, includes, code)
+        simulate(deck("tuning", includes + [settled], folder, code), folder)
+        (folder / "tuning.txt").replace(folder / f"tuning_{code}.txt")
+    return settled
+
+
 def run(bench, folder, header, netlist, pdk_root, code=None):
     """A whole-filter bench from its settled state, or a core bench alone; with a code, the bench deck's static
     code pins move to it."""
     if bench not in MEASURES and bench not in BLOCKS:
         raise MeasurementError(f"no bench {bench} for the runner")
-    if code is not None and (bench in BEFORE or bench in AFTER or bench in BLOCKS):
+    if code is not None and (bench in BEFORE or bench in AFTER or bench in BLOCKS or bench == "tuning"):
         raise MeasurementError(f"bench {bench} takes no code")
     spiceinit(folder, pdk_root)
     includes = [header, netlist, probe_files(bench, folder, netlist)]
     if bench in BLOCKS:
         return figures(simulate(deck(bench, includes, folder), folder))
+    if bench == "tuning":
+        tuning_codes(folder, includes)
+        return import_module(f"tavdcc.{MEASURES[bench]}").measure(folder)
     settled = settle(folder, includes, MID_CODE if code is None else code)
     # The deck before writes the bench's frequency as BENCH_fin.txt, and the bench's decks read it as fin
     fin = folder / f"{bench}_fin.inc"

@@ -118,9 +118,11 @@ def test_set_code_refuses_a_deck_without_five_static_pins(lines):
 def test_deck_at_a_code(tmp_path):
     lines = run.deck("thd", [], tmp_path, code=31).read_text().splitlines()
     assert "Vc4 c4 0 {vdd}" in lines and "Vc0 c0 0 {vdd}" in lines
-    # The tuning deck alters its code between analyses, so it takes none
+    lines = run.deck("tuning", [], tmp_path, code=0).read_text().splitlines()
+    assert "Vc4 c4 0 0" in lines and "Vc0 c0 0 0" in lines
+    # The function deck sets its code late through its own sources, so it takes none
     with pytest.raises(MeasurementError):
-        run.deck("tuning", [], tmp_path, code=31)
+        run.deck("function", [], tmp_path, code=31)
 
 
 def test_main_refuses_a_garbled_code(monkeypatch):
@@ -156,3 +158,42 @@ def test_code_sweep_names_a_failed_code_and_keeps_the_others(tmp_path, monkeypat
     # The start-up's node file is removed once its nodesets are written, the code's own include kept
     assert not (tmp_path / "code03" / "startup.txt").exists()
     assert (tmp_path / "code03" / "code.inc").read_text().startswith(".param bit4 = 0")
+
+
+# TUNING CODES
+def test_tuning_codes_start_each_code_from_its_own_ramp(tmp_path, monkeypatch):
+    ramps = []
+
+    def settle(folder, includes, code):
+        ramps.append(code)
+        path = folder / "nodeset.inc"
+        path.write_text(f"* code {code}\n")
+        return path
+
+    def simulate(path, folder):
+        lines = path.read_text().splitlines()
+        assert f".include {folder / 'nodeset.inc'}" in lines
+        high = [line for line in lines if line.startswith("Vc") and line.endswith("{vdd}")]
+        (folder / "tuning.txt").write_text(f"{len(high)} pins high after {ramps[-1]}\n")
+        return ""
+
+    monkeypatch.setattr(run, "settle", settle)
+    monkeypatch.setattr(run, "simulate", simulate)
+    settled = run.tuning_codes(tmp_path, [])
+    assert ramps == [31, 0, 16] and settled.read_text() == "* code 16\n"
+    assert (tmp_path / "tuning_31.txt").read_text() == "5 pins high after 31\n"
+    assert (tmp_path / "tuning_0.txt").read_text() == "0 pins high after 0\n"
+    assert (tmp_path / "tuning_16.txt").read_text() == "1 pins high after 16\n"
+
+
+def test_tuning_codes_fail_when_a_ramp_fails(tmp_path, monkeypatch):
+    def settle(folder, includes, code):
+        if code == 0:
+            raise MeasurementError("'Timestep too small' in startup.log")
+        return folder / "nodeset.inc"
+
+    monkeypatch.setattr(run, "settle", settle)
+    monkeypatch.setattr(run, "simulate", lambda path, folder: (folder / "tuning.txt").write_text("x\n"))
+    with pytest.raises(MeasurementError):
+        run.tuning_codes(tmp_path, [])
+    assert (tmp_path / "tuning_31.txt").exists() and not (tmp_path / "tuning_0.txt").exists()
