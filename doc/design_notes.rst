@@ -19,6 +19,15 @@ Reference and window
   the resistor corner by about 11%. The ratio of equal units above removes it.
 - **VCMO follows the IX load.** VCMO moves 39 to 52 mV into 100 kohm. Nothing in the filter loads it
   with DC current, so the follower stays at 8 uA.
+- **Supply power rising with the code.** The IX replica XMix had its gate on VG1, so the sense current,
+  IX_A and IX_B rose with the code, and each conveyor draws several times IX from VDD (both X stages, the
+  fold and the Z legs). The power bench measured mid code only and gave 7.10 mW at tt, while code 31
+  drew 9.50 mW and codes 17 to 31 were above 7.2 mW (power bench at codes 0, 16 and 31, commit 391850f).
+  The replica's gate now sits on the string's mid-code tap TAP16 at every code, so IX, VCMO and the power
+  hold their mid-code values, and the power bench takes the largest of codes 0, 16 and 31, each from its
+  own ramp: 7.08, 7.11 and 7.11 mW at tt (commit 0fe4348; every code in ``records/power.md``). Above mid
+  code the X stages' class-A margin now shrinks as the pair's branch currents grow. At code 0 the larger
+  IX lowers the X impedance, and f0 at ff_cold rose from 0.668 to 0.703 MHz (tuning bench).
 
 Tuning path
 -----------
@@ -269,13 +278,18 @@ is from the schematic.
   failure. With steps of at most 10 ns no code stopped at ff_cold, nor at 5 ns (the start-up deck alone,
   32 codes each), so the start-up deck now takes 10 ns steps, which costs about 6 s a ramp. The code sweep then found every operating point at every corner (below).
   The variant with more IX in one conveyor stopped the same way, which fits the same cause.
+- **Tuning bench from mid code's state.** The tuning deck solved codes 31 and 0 from mid code's settled
+  state after altering the code pins. Once IX stopped following the code, the operating point at code 31
+  failed at ss_cold through gmin and source stepping and fell back to the transient operating point,
+  which the runner rejects (``signoff sim`` of tuning, commit 0fe4348), as it had in two mismatch samples
+  at ff_cold before. Each code of the tuning bench, and of the model bench's transistor filter, now
+  starts from its own ramp, at two more ramps a run.
 - **Newton from a neighbouring code.** Code 16's settled state given as nodesets at code 15 (all five
   bits change) failed through gmin and source stepping, with a singular matrix at the string top and the
   zero resistor of the VG1 buffer far outside its model's range, because every tree switch, the tap and
   the buffers start at the other code. The code sweep therefore starts each code from its own ramp.
-- **Power bench ramp.** The power bench ramps from zero in a deck of its own with 20 ns steps, so it
-  carries the same hazard. It runs only at tt and mid code, where it has converged so far, and 10 ns
-  steps are the change proposed for it as well.
+- **Power bench ramp.** The power bench ramps from zero with 10 ns steps, as the start-up deck does, once
+  for each of codes 0, 16 and 31.
 - **Code sweep.** With each code from its own ramp, f0 rises with every code at all four corners (bench
   codes, ``make codes_corners``, commit f116d04): 0.376 to 3.66 MHz at tt, 0.408 to 4.14 MHz at
   ss_cold, 0.222 to 2.14 MHz at ss_hot and 0.688 to 7.10 MHz at ff_cold. The first step is 28% at every

@@ -193,5 +193,10 @@ pair_dc, cm_ref_dc, dac_dc, bias_dc and buffer_loop simulate schematics only.
    * - C7
      - ff_cold, 20 fixed-seed samples, tuning bench (``make code0``, commit d94201f): in samples 7 and 9 the operating point at code 31, which the tuning deck solves from mid code's settled state after altering the code pins, failed through gmin and source stepping (a singular node in the string's switch tree) and fell back to ngspice's transient operating point, which the runner rejects.
      - major
-     - None yet. The code sweep already starts every code from its own start-up ramp (C1); the tuning bench at codes 0, 16 and 31 would need the same, at two more ramps a run. At the four corners without mismatch the tuning deck converges (CI).
-     - Listed: ``records/code0.md`` names both samples as failed and leaves them out of its figures.
+     - Each code of the tuning bench, and of the model bench's transistor filter, starts from its own start-up ramp, as the code sweep does (C1).
+     - tuning and model at every corner in CI.
+   * - H1
+     - Power at tt rose with the code past 7.2 mW (9.50 mW at code 31), because cm_ref's IX replica took VG1; the power bench ran mid code only.
+     - major
+     - The replica's gate sits on the string's mid-code tap; the power bench takes the largest of codes 0, 16 and 31.
+     - power at tt in CI; ``make power_codes`` over all 32 codes.
