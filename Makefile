@@ -15,7 +15,7 @@ CORE_GDS := build/layout/dccii_core.gds
 CORE_LAYERS := Activ pSD NWell Metal1 Metal2 Metal3 Metal4 Metal5
 
 .PHONY: all tables layout picture main signoff test check conveyor_hd $(BLOCK_BENCHES) $(FILTER_BENCHES)
-.PHONY: codes codes_corners code31 code0 power_codes crossings model_records records plots
+.PHONY: codes codes_corners code31 code0 power_codes crossings crossings_thd model_records records plots
 
 all: tables layout
 
@@ -98,4 +98,10 @@ crossings: layout
 	$(PYTHON) -m tavdcc.records crossings $(COMMIT) $(RECORDS)/crossings $(RECORDS)/crossings_fast_hot_low \
 	  > records/crossings.md.new || exit 1; mv records/crossings.md.new records/crossings.md; [ $$first -eq 0 ] && [ $$second -eq 0 ]
 
-records: codes_corners code31 code0 power_codes crossings model_records
+# THD at mid code and its 20 mismatch samples at 3.0 V and -40 C, fast and typical devices
+crossings_thd: layout
+	signoff sim $(CROSSINGS) thd --corner ff_low_cold,tt_low_cold --samples 20 -j $(JOBS) --out $(RECORDS)/crossings_thd; \
+	status=$$?; $(PYTHON) -m tavdcc.records thd_crossings $(COMMIT) $(RECORDS)/crossings_thd > records/crossings_thd.md.new || exit 1; \
+	mv records/crossings_thd.md.new records/crossings_thd.md; exit $$status
+
+records: codes_corners code31 code0 power_codes crossings crossings_thd model_records

@@ -6,6 +6,7 @@
     python3 -m tavdcc.records crossings COMMIT FOLDER [FOLDER ...]
     python3 -m tavdcc.records model COMMIT FOLDER [FOLDER ...]
     python3 -m tavdcc.records power COMMIT FOLDER
+    python3 -m tavdcc.records thd_crossings COMMIT FOLDER
 
 Each prints a Markdown table whose first lines name the runs and the commit.
 """
@@ -278,12 +279,56 @@ def power(commit, folder):
     return "\n".join(lines) + "\n"
 
 
-TABLES = {"codes": codes, "code31": code31, "code0": code0, "crossings": crossings, "model": model, "power": power}
+def thd_crossings(commit, folder):
+    """THD at mid code at each crossing without mismatch and over its samples; a failed run is named as failed
+    and counted, and a crossing needs its run without mismatch and at least one sample that ran."""
+    found = runs(folder, "thd")
+    config = ROOT / "crossings" / "tavdcc_crossings.toml"
+    nominal_limit = [row for row in rows(config) if row["name"] == "thd_low_cold"]
+    sample_limit = [row for row in rows(config) if row["name"] == "thd_mismatch_low_cold"]
+    if len(nominal_limit) != 1 or len(sample_limit) != 1:
+        raise MeasurementError("the crossings configuration lacks thd_low_cold or thd_mismatch_low_cold")
+    nominal_max, sample_max = nominal_limit[0]["max"], sample_limit[0]["max"]
+    corners = sorted(where for where in found if "_sample_" not in where)
+    if not corners:
+        raise MeasurementError(f"{folder} holds no thd run without mismatch")
+    lines = heading("the thd bench at the crossings, without mismatch and over fixed-seed mismatch samples",
+                    commit, simulated(folder, "thd"))
+    lines += ["| crossing | THD (dB) | HD2 (dBc) | HD3 (dBc) | samples run | worst sample (dB) | "
+              f"samples above {sample_max:g} dB | rows missed |", "| --- " * 8 + "|"]
+    for corner in corners:
+        if "thd_db" not in found[corner]:
+            raise MeasurementError(f"the run at {corner} without mismatch gave no THD")
+        samples = {where: values for where, values in found.items() if where.startswith(f"{corner}_sample_")}
+        ran = {int(where.rsplit("_", 1)[1]): values["thd_db"] for where, values in samples.items() if "thd_db" in values}
+        if not ran:
+            raise MeasurementError(f"no mismatch sample at {corner} gave a THD")
+        seed = max(ran, key=lambda number: ran[number])
+        over = sorted((number for number in ran if ran[number] > sample_max), key=lambda number: ran[number])
+        lost = []
+        if found[corner]["thd_db"] > nominal_max:
+            lost.append("thd_low_cold")
+        if over or len(ran) < len(samples):
+            lost.append("thd_mismatch_low_cold")
+        values = found[corner]
+        shown = ", ".join(f"{number} ({number_text})" for number, number_text in ((n, number(ran[n])) for n in over))
+        lines.append(f"| {corner} | {number(values['thd_db'])} | {number(values.get('hd2_dbc', float('nan')))} | "
+                     f"{number(values.get('hd3_dbc', float('nan')))} | {len(ran)} of {len(samples)} | "
+                     f"{number(ran[seed])} (seed {seed}) | {len(over)}{': ' + shown if over else ''} | "
+                     f"{', '.join(lost) if lost else 'none'} |")
+    lines += ["", f"- The limits are {nominal_max:g} dB without mismatch and {sample_max:g} dB in every sample; "
+              "a sample whose run failed counts as a miss.", "- Samples above the limit are listed with their THD, "
+              "least first."]
+    return "\n".join(lines) + "\n"
+
+
+TABLES = {"codes": codes, "code31": code31, "code0": code0, "crossings": crossings, "model": model, "power": power,
+          "thd_crossings": thd_crossings}
 
 
 def main(argv):
     if len(argv) < 4 or argv[1] not in TABLES or (argv[1] not in ("crossings", "model") and len(argv) != 4):
-        print("usage: python3 -m tavdcc.records codes|code31|code0|crossings|model|power COMMIT FOLDER [FOLDER ...]",
+        print("usage: python3 -m tavdcc.records codes|code31|code0|crossings|model|power|thd_crossings COMMIT FOLDER [FOLDER ...]",
               file=sys.stderr)
         return 2
     try:

@@ -173,3 +173,44 @@ def test_power_table_fails_on_a_missing_code(tmp_path):
     write_run(tmp_path, "power_codes", "tt", power_figures(lambda code: 7.0).replace("power_code17_mw = 7\n", ""))
     with pytest.raises(MeasurementError):
         records.power("x", tmp_path)
+
+
+# THD AT THE CROSSINGS
+def write_thd(folder, where, thd):
+    text = f"thd_db = {thd}\nhd2_dbc = {thd - 0.5}\nhd3_dbc = -60\n" if thd is not None else "bench failed: 'Timestep too small'\n"
+    write_run(folder, "thd", where, text, netlist="* dccii_core extracted by Magic\n")
+
+
+@pytest.mark.parametrize("values", [(-45.0, -38.0, -42.0), (-38.0, -45.0, -42.0)])
+def test_thd_crossings_picks_the_worst_sample_in_either_order(tmp_path, values):
+    write_thd(tmp_path, "tt_low_cold", -48.0)
+    for seed, thd in enumerate(values, start=1):
+        write_thd(tmp_path, f"tt_low_cold_sample_{seed}", thd)
+    text = records.thd_crossings("abc1234", tmp_path)
+    worst = values.index(-38.0) + 1
+    assert "All figures are from the extracted core." in text
+    assert f"| tt_low_cold | -48 | -48.5 | -60 | 3 of 3 | -38 (seed {worst}) | 1: {worst} (-38) | thd_mismatch_low_cold |" in text
+
+
+def test_thd_crossings_marks_a_nominal_miss_and_a_failed_sample(tmp_path):
+    write_thd(tmp_path, "ff_low_cold", -35.0)
+    write_thd(tmp_path, "ff_low_cold_sample_1", -36.0)
+    write_thd(tmp_path, "ff_low_cold_sample_2", None)
+    text = records.thd_crossings("x", tmp_path)
+    assert "| ff_low_cold | -35 | -35.5 | -60 | 1 of 2 | -36 (seed 1) | 1: 1 (-36) | thd_low_cold, thd_mismatch_low_cold |" in text
+
+
+def test_thd_crossings_passes_a_crossing_inside_both_limits(tmp_path):
+    write_thd(tmp_path, "tt_low_cold", -50.0)
+    write_thd(tmp_path, "tt_low_cold_sample_1", -44.0)
+    assert "| 1 of 1 | -44 (seed 1) | 0 | none |" in records.thd_crossings("x", tmp_path)
+
+
+def test_thd_crossings_fails_without_a_nominal_run_or_any_sample(tmp_path):
+    write_thd(tmp_path, "tt_low_cold_sample_1", -44.0)
+    with pytest.raises(MeasurementError):
+        records.thd_crossings("x", tmp_path)
+    write_thd(tmp_path, "ff_low_cold", -44.0)
+    write_thd(tmp_path, "ff_low_cold_sample_1", None)
+    with pytest.raises(MeasurementError):
+        records.thd_crossings("x", tmp_path)
