@@ -123,6 +123,8 @@ def table(run, config):
                 status = "met"
             elif row.get("stretch"):
                 status = "stretch, missed"
+            elif row.get("out_of_reach"):
+                status = "missed, out of reach"
             else:
                 status = "missed, pending" if key in pending else "missed"
         if row["figure"].startswith("model."):
