@@ -554,3 +554,98 @@ replica now uses the conveyor's own copy, cascode and 135 ohm degeneration, and 
 across the degeneration. The bench then gives margins of 0.346, 0.063, 0.197 and 0.478 V at tt, ss_cold,
 ss_hot and ff_cold (signoff sim, one corner each, schematic, no mismatch), close to the thd bench's
 0.071, 0.063 and 0.050 V at the first three.
+
+THD over mismatch at every corner
+---------------------------------
+
+The linearity row's 20-sample set binds at the worst corner, like every row of the specification, and
+CI ran it at tt only. It now also runs at ss_cold, ss_hot and ff_cold (row thd_mismatch_corners), and
+the crossings configuration holds THD at mid code and its 20 samples at 3.0 V and -40 C with fast and
+typical devices (rows thd_low_cold and thd_mismatch_low_cold, ``make crossings_thd``). The present
+design misses both at ff_cold and at the two crossings:
+
+@BASELINE@
+
+**Where the HD2 comes from there.** The short conveyor bench at ff, 3.0 V, -40 C (drive from the thd run
+there, commit 0fe4348) puts pair A's own residual at -38.9 dBc at OUT, pair B's at -45.3 dBc, the copy
+paths at -51.4 (A) and -50.7 dBc (B) and the X nodes at -56.7 and -52.4 dBc; at tt, 3.0 V, -40 C pair A's
+residual is -44.7 dBc, against -50.1 dBc at tt. Pair A alone, its channels driven with the thd run's
+levels through the 25 ohm source, has a sharp null in its HD2 against a common shift of its gates, 6 to
+15 dB deep within 25 mV (a pair bench in a scratch folder, the kit's models at each corner). The null lies
+at a gate-to-VCMO voltage that hardly depends on the process: 1.59, 1.61 and 1.65 V at -40 C with ff, tt
+and ss devices, 1.49 V at 27 C and 1.39 V at 85 C, an overdrive of its VG2 device at VCMO of about 0.62 V
+at -40 C, 0.59 V at 27 C and 0.56 V at 85 C (threshold extrapolated from the same device's DC sweep).
+By the same estimate the window gives pair A about 0.60 V at the four corners but about 0.57 and 0.52 V
+at 3.0 V and -40 C with typical and fast devices, so its residual grows there. At the
+sign-off corners the filter's null is not pair A's own: its residual cancels against the copy terms, and
+the overdrive at which they cancel differs from corner to corner (mid code at tt, ss_cold and ss_hot,
+code 20 at ff_cold).
+
+**Where the mismatch comes from.** Over the 20 samples at tt the short conveyor bench (schematic core,
+drive of the tt thd run, commit c96e386) spreads the copy-path terms from -54.7 to a worst -43.4 dBc (A)
+and from -54.9 to -43.8 dBc (B), while the pair terms move by 0.7 and 0.3 dB sigma. A gain difference
+between the X1 and X2 copy paths of a conveyor lets the branches' common even-order current through, and
+the branch currents are two to three times the output. This sets a worst sample near -41 dB at tt, where
+the nominal THD is -54 dB, and it does not depend on where the nominal null lies.
+
+**Three attempts.** Each ran on a scratch copy of commit 2413eea, whose circuit is the present one, with
+pair A's and pair B's level shifts as ideal sources and IX_A's units as a parameter (a form kept out of the
+project), ``signoff sim`` of the thd bench on the extracted core at each point, no mismatch unless a line
+says so. Pair B stays 0.1 V below the string in each. ffL and ttL are ff and tt at 3.0 V and -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ffL
+     - ttL
+   * - present design: THD, dB
+     - -54.3
+     - -46.0
+     - -53.5
+     - -42.9
+     - -35.0
+     - -39.5
+   * - 1: pair A at its own null at each point (0.05, 0.11, 0.05, 0.125, 0.225 and 0.16 V above the string), THD, dB
+     - -47.9
+     - -46.3
+     - -47.5
+     - -45.2
+     - -37.3
+     - -43.4
+   * - 2: pair A 0.15 V above the string, IX_A 12 units, THD, dB
+     - -49.6
+     - -42.9
+     - -49.5
+     - -49.7
+     - -37.8
+     - -44.5
+   * - 3: attempt 2 with the NMOS copy mirrors at twice the area (schematic core), THD, dB
+     - -44.4
+     - -42.3
+     - -45.1
+     - -43.2
+     - -37.1
+     - -42.2
+
+- Attempt 1 loses 6 dB at tt and ss_hot, where pair A's residual was cancelling the copy terms, and at
+  ffL conveyor A's least sense current falls to 0.2 uA, since IX_A does not follow pair A's higher gates.
+  Its 20-sample sets were not run.
+- Attempt 2 meets -46 dB at ff_cold, but its worst of 20 samples there is -38.9 dB (seed 19, the only
+  sample above -40 dB), ss_cold falls to -42.9 dB, and the twelfth unit of IX_A costs 0.24 mW at tt
+  (power bench in the scratch copy, 7.28 against 7.04 mW without the shift sources), so the power row
+  fails. At the crossings alone 0.2 V with 14 units gave -43.0 dB (ffL) and -50.0 dB (ttL), and the
+  worst of 20 at ffL was still -34.9 dB (seed 19).
+- Attempt 3 aims at the mismatch: the short conveyor bench's worst of 20 at tt fell from -38.8 to
+  -41.8 dBc and A's copy term from -43.4 to -47.9 dBc, but the larger mirrors are slower, every corner
+  lost 3 to 6 dB nominally, and the stack margin at ff_cold went to -0.011 V. Its 20-sample sets were
+  not run.
+
+No attempt is kept. The rows need two things at once: a pair A overdrive that follows its null over
+process, supply and temperature while the sign-off corners keep their cancellation, and copy paths
+between X1 and X2 that match several times better without a slower mirror, a change of the drawn core.
+thd_mismatch_corners, thd_low_cold and thd_mismatch_low_cold stay on the pending list with these figures.
