@@ -1,13 +1,8 @@
 """Supply power at every code: the power deck with its loop widened from codes 0, 16 and 31 to all 32.
-
-    python3 -m tavdcc.power     under signoff, one ngspice run of 32 ramps
+Run under signoff as python3 -m tavdcc.run power_codes.
 """
-import os
 import re
-import sys
-from pathlib import Path
 
-from .figures import print_figures
 from .run import CODES, deck, figures, simulate, spiceinit
 from .spectrum import MeasurementError
 
@@ -32,24 +27,11 @@ def powers(results):
     return {code: results[f"power_code{code}_mw"] for code in CODES}
 
 
-def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    try:
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise MeasurementError(f"not set: {' '.join(missing)}")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
-        path = deck("power", [Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])], folder)
-        path.write_text("\n".join(every_code(path.read_text().splitlines())) + "\n")
-        results = figures(simulate(path, folder))
-        powers(results)
-    except (MeasurementError, OSError, ValueError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
-    print_figures(results)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def sweep(folder, header, netlist, pdk_root):
+    """One ngspice run of the widened deck; its figures, every code's power among them."""
+    spiceinit(folder, pdk_root)
+    path = deck("power", [header, netlist], folder)
+    path.write_text("\n".join(every_code(path.read_text().splitlines())) + "\n")
+    results = figures(simulate(path, folder))
+    powers(results)
+    return results

@@ -329,6 +329,12 @@ def main(argv):
             raise MeasurementError(f"not set: {' '.join(missing)}")
         where = (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
                  Path(os.environ["SIGNOFF_NETLIST"]), os.environ.get("PDK_ROOT", "/opt/pdk"))
+        if argv[1] == "power_codes":
+            if code is not None:
+                raise MeasurementError("the power sweep takes no code")
+            from .power import sweep
+            print_figures(sweep(*where))
+            return 0
         if argv[1] == "codes":
             if code is not None:
                 raise MeasurementError("the code sweep takes no code")
