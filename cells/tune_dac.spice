@@ -6,6 +6,11 @@ Xstring D4 D3 D2 D1 D0 TAP VG2T VGM VDD VSS dac_string
 XWtap TAP VSS cparasitic c=20f
 XWfixed VG2T VSS cparasitic c=20f
 
+* MID-CODE TAP
+* VGM holds the gate of cm_ref's IX replica. The cap keeps IX about 1 us behind the supply
+* ramp; on the bare tap the start-up ramp stopped in mismatch samples at ff_cold.
+XCmid VGM VSS cap_cmim w=73u l=73u             $ 8 pF on the tap's 125 kohm
+
 * BUFFERS
 * VG2 gets its own buffer matched to VG1's, so the two gates rise together at power-up
 Xbuffer1 TAP DRIVE1 DRIVE1 IB1 VDD VSS dac_buffer

@@ -26,8 +26,18 @@ Reference and window
   The replica's gate now sits on the string's mid-code tap TAP16 at every code, so IX, VCMO and the power
   hold their mid-code values, and the power bench takes the largest of codes 0, 16 and 31, each from its
   own ramp: 7.08, 7.11 and 7.11 mW at tt (commit 0fe4348; every code in ``records/power.md``). Above mid
-  code the X stages' class-A margin now shrinks as the pair's branch currents grow. At code 0 the larger
-  IX lowers the X impedance, and f0 at ff_cold rose from 0.668 to 0.703 MHz (tuning bench).
+  code the X stages' class-A margin shrinks as the pair's branch currents grow, and at code 31 a 0.5 Vpp
+  input now cuts conveyor B's X stage off: THD -25.8 dB at tt and -21.2 dB at ff_cold, against -38.4 and
+  -37.5 dB before (``make code31``, commit 570b47e). Holding 0.5 Vpp there would need IX to follow the
+  code, which the power row does not allow. At code 0 the larger IX lowers the X impedance, and f0 at
+  ff_cold rose from 0.668 to 0.703 MHz (tuning bench).
+- **Start-up ramp with IX on the bare tap.** With the replica's gate on the string's mid-code tap, IX
+  rose with the supply instead of waiting for the DAC buffers, and the start-up ramp stopped with
+  'timestep too small' at IREF near 3.8 us in 6 of 20 mismatch samples at ff_cold (thd_mismatch_corners,
+  CI run of commit 570b47e, and ``make code0`` on commit 62deafc, the same seeds), and in 4 and 2 of 20 at
+  3.0 V and -40 C with ff and tt devices. Commit 391850f, before the change, started all 20 at ff_cold. An
+  8 pF cap_cmim on the tap (its source is the string's 125 kohm) keeps IX about 1 us behind the supply
+  and started all 20 at ff_cold; 1 pF still lost 2 (start-up ramps on scratch copies).
 
 Tuning path
 -----------
@@ -297,15 +307,12 @@ is from the schematic.
   1.04. The band from 0.8 to 1.8 MHz takes codes 5 to 13 at tt but codes 10 to 25 at ss_hot and codes 1
   to 5 at ff_cold.
 - **Code 31 at 0.5 Vpp.** At the top code (bench thd_code31, ``make code31``, commit deb64d4) the least
-  sense current is 22.7 uA at tt and 43.1 uA at ff_cold, so IX follows the code as it should and the X
-  stages do not cut off. THD is -44.2 dB at tt (f0 3.66 MHz, 83 uA peak out) and -37.6 dB at ff_cold
-  (7.10 MHz, 151 uA), and the least stack margin is -0.032 and -0.003 V, from the Z-leg PMOS copies in
-  triode, as at mid code. On the present design (extracted core, commit d94201f) THD at code 31 is
-  -38.4 dB at tt and -37.5 dB at ff_cold, and the least stack margin 0.030 and -0.049 V, both in conveyor
-  A's X-stage input device: pair A's gates, 0.1 V above the string's levels since attempt 2, put its VG1
-  at 3.25 V at code 31 and tt, so pair A's channel and X stage lose the room that mid code has. No row
-  bounds THD at code 31. The isolbox with pair A's bulk on P, or a smaller shift of pair A's gates at
-  the top codes, would give it back; neither is built.
+  sense current was 22.7 uA at tt and 43.1 uA at ff_cold, with THD of -44.2 dB and -37.6 dB, while IX
+  still followed the code. Since IX holds its mid-code value (Reference and window, supply power), the
+  X stages cut off at code 31 and 0.5 Vpp: THD -25.8 dB at tt (3.38 MHz, 83 uA peak out) and -21.2 dB at
+  ff_cold (6.55 MHz, 147 uA), least sense current below 0.1 nA, and conveyor B's XMczb 0.11 and 0.09 V
+  into triode (commit 570b47e, extracted core). No row bounds THD at code 31; the datasheet gives the
+  largest input against the code from the model.
 - **f0 at code 0 over the mismatch samples.** At ff_cold (tuning bench, 20 fixed-seed samples, ``make
   code0``, commit deb64d4) f0 at code 0 has a mean of 0.666 MHz and a sigma of 0.097 MHz (14.5%), against
   0.688 MHz without mismatch. The worst sample gives 0.790 MHz against the specification's 0.8 MHz, so
@@ -562,12 +569,49 @@ The linearity row's 20-sample set binds at the worst corner, like every row of t
 CI ran it at tt only. It now also runs at ss_cold, ss_hot and ff_cold (row thd_mismatch_corners), and
 the crossings configuration holds THD at mid code and its 20 samples at 3.0 V and -40 C with fast and
 typical devices (rows thd_low_cold and thd_mismatch_low_cold, ``make crossings_thd``). The present
-design misses both at ff_cold and at the two crossings:
+design misses the mismatch row at ss_cold, ss_hot and ff_cold, and both crossing rows:
 
-@BASELINE@
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - THD, dB
+     - worst of 20 samples, dB
+     - samples above -40 dB
+   * - tt
+     - -54.3
+     - -41.3 (seed 9)
+     - none
+   * - ss_cold
+     - -46.0
+     - -26.7 (seed 6)
+     - 10
+   * - ss_hot
+     - -53.5
+     - -38.9 (seed 6)
+     - 1
+   * - ff_cold
+     - -42.9
+     - -37.5 (seed 4)
+     - 4, and 6 samples stopped in their start-up ramp
+   * - ff, 3.0 V, -40 C
+     - -35.0
+     - -31.1 (seed 4)
+     - 16, and 4 stopped
+   * - tt, 3.0 V, -40 C
+     - -39.5
+     - -34.7 (seed 9)
+     - 9, and 2 stopped
+
+The corners come from the CI run of commit 570b47e and the crossings from ``make crossings_thd`` on commit
+510ef7a, the same circuit, on the extracted core. The runs that stopped did so in the start-up ramp with
+'timestep too small' at IREF between 3.8 and 4.3 us, as the ramp did at ff_cold before it took 10 ns steps
+(Records and crossings), and count as misses. At ss_cold the worst samples' offsets move V2 down into the
+window bottom, and conveyor A's ZB cascode XMcczb loses its margin (-0.025 V in seed 6, 0.073 V without
+mismatch); the other corners keep positive margins.
 
 **Where the HD2 comes from there.** The short conveyor bench at ff, 3.0 V, -40 C (drive from the thd run
-there, commit 0fe4348) puts pair A's own residual at -38.9 dBc at OUT, pair B's at -45.3 dBc, the copy
+there, present circuit) puts pair A's own residual at -38.9 dBc at OUT, pair B's at -45.3 dBc, the copy
 paths at -51.4 (A) and -50.7 dBc (B) and the X nodes at -56.7 and -52.4 dBc; at tt, 3.0 V, -40 C pair A's
 residual is -44.7 dBc, against -50.1 dBc at tt. Pair A alone, its channels driven with the thd run's
 levels through the 25 ohm source, has a sharp null in its HD2 against a common shift of its gates, 6 to
@@ -589,9 +633,9 @@ the branch currents are two to three times the output. This sets a worst sample 
 the nominal THD is -54 dB, and it does not depend on where the nominal null lies.
 
 **Three attempts.** Each ran on a scratch copy of commit 2413eea, whose circuit is the present one, with
-pair A's and pair B's level shifts as ideal sources and IX_A's units as a parameter (a form kept out of the
-project), ``signoff sim`` of the thd bench on the extracted core at each point, no mismatch unless a line
-says so. Pair B stays 0.1 V below the string in each. ffL and ttL are ff and tt at 3.0 V and -40 C.
+pair A's and pair B's level shifts as ideal sources and IX_A's units as a parameter, for the experiment
+only, and ``signoff sim`` of the thd bench at each point, on the extracted core (attempt 3 on the
+schematic core, since its mirrors are not drawn), no mismatch unless a line says so. Pair B stays 0.1 V below the string in each. ffL and ttL are ff and tt at 3.0 V and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -645,7 +689,8 @@ says so. Pair B stays 0.1 V below the string in each. ffL and ttL are ff and tt 
   lost 3 to 6 dB nominally, and the stack margin at ff_cold went to -0.011 V. Its 20-sample sets were
   not run.
 
-No attempt is kept. The rows need two things at once: a pair A overdrive that follows its null over
-process, supply and temperature while the sign-off corners keep their cancellation, and copy paths
-between X1 and X2 that match several times better without a slower mirror, a change of the drawn core.
+No attempt is kept. The rows need three things at once: a pair A overdrive that follows its null over
+process, supply and temperature while the sign-off corners keep their cancellation, copy paths between
+X1 and X2 that match several times better without a slower mirror (a change of the drawn core), and at
+ss_cold more room under V2 than the offsets of a mismatched filter take.
 thd_mismatch_corners, thd_low_cold and thd_mismatch_low_cold stay on the pending list with these figures.
