@@ -37,7 +37,9 @@ Reference and window
   CI run of commit 570b47e, and ``make code0`` on commit 62deafc, the same seeds), and in 4 and 2 of 20 at
   3.0 V and -40 C with ff and tt devices. Commit 391850f, before the change, started all 20 at ff_cold. An
   8 pF cap_cmim on the tap (its source is the string's 125 kohm) keeps IX about 1 us behind the supply
-  and started all 20 at ff_cold; 1 pF still lost 2 (start-up ramps on scratch copies).
+  and started all 20 at ff_cold; 1 pF still lost 2 (start-up ramps on scratch copies). In the CI run of
+  commit de75749 all 84 thd runs started; at 3.0 V and -40 C it started 39 of the 40 samples, and
+  sample 9 with tt devices still stops.
 
 Tuning path
 -----------
@@ -322,9 +324,11 @@ is from the schematic.
   the pairs' effective gate difference behaves. At code 0 each pair device conducts about ten times G,
   so the mismatch between the two devices of a pair, and between its conveyor's X1 and X2 copies, acts
   about ten times over on G. Larger pair devices, or a code 0 tap about one sigma lower, would buy the
-  margin; neither is in this change. On the present design (commit d94201f) the sigma is 7.0% and the
-  worst of 18 samples 0.746 MHz; two samples failed the tuning deck's operating point at code 31 (review
-  table, C7).
+  margin; neither is in this change. On the present design (``make code0``, commit de75749) the mean is
+  0.672 MHz, the sigma 9.1% and the worst of 18 samples 0.771 MHz against 0.8 MHz: IX at mid code's value
+  raised f0 at code 0 by about 5% (Reference and window). Two samples stopped in their code 31 start-up
+  ramp with 'timestep too small' at IREF near 4.0 us, since each code of the tuning bench now starts from
+  its own ramp.
 - **Crossings.** The block benches and the tuning bench ran once at the crossings (``make crossings``,
   commit fa5bfc4): ss devices with bcs passives at 3.0 V, -40 and 85 C, ff devices with wcs passives at
   3.6 V and -40 C and at 3.0 V and 85 C, ff_cold moved to 85 C and 3.0 V, and ss_cold. Every block
@@ -580,20 +584,20 @@ design misses the mismatch row at ss_cold, ss_hot and ff_cold, and both crossing
      - samples above -40 dB
    * - tt
      - -54.3
-     - -41.3 (seed 9)
+     - -41.1 (seed 4)
      - none
    * - ss_cold
      - -46.0
-     - -26.7 (seed 6)
-     - 10
+     - -27.9 (seed 7)
+     - 8
    * - ss_hot
      - -53.5
-     - -38.9 (seed 6)
-     - 1
+     - -38.9 (seed 18)
+     - 3
    * - ff_cold
      - -42.9
      - -37.5 (seed 4)
-     - 4, and 6 samples stopped in their start-up ramp
+     - 3
    * - ff, 3.0 V, -40 C
      - -35.0
      - -31.1 (seed 4)
@@ -603,12 +607,13 @@ design misses the mismatch row at ss_cold, ss_hot and ff_cold, and both crossing
      - -34.7 (seed 9)
      - 9, and 2 stopped
 
-The corners come from the CI run of commit 570b47e and the crossings from ``make crossings_thd`` on commit
-510ef7a, the same circuit, on the extracted core. The runs that stopped did so in the start-up ramp with
-'timestep too small' at IREF between 3.8 and 4.3 us, as the ramp did at ff_cold before it took 10 ns steps
-(Records and crossings), and count as misses. At ss_cold the worst samples' offsets move V2 down into the
-window bottom, and conveyor A's ZB cascode XMcczb loses its margin (-0.025 V in seed 6, 0.073 V without
-mismatch); the other corners keep positive margins.
+The corners come from the CI run of commit de75749 and the crossings from ``make crossings_thd`` on commit
+510ef7a, on the extracted core; the circuit differs only by the 8 pF on the mid-code tap (Reference and
+window), which moves no operating point. The crossings' runs that stopped did so in the start-up ramp with
+'timestep too small' at IREF near 4.3 us, and count as misses. At ss_cold the worst samples' offsets move V2
+towards the window bottom: conveyor A's ZB cascode XMcczb keeps 0.013 V of margin in the worst sample
+(0.073 V without mismatch), and THD falls as the margin does (-31.7 dB at 0.042 V). The other corners keep
+at least 0.05 V, except ff_cold at -0.004 V in one sample.
 
 **Where the HD2 comes from there.** The short conveyor bench at ff, 3.0 V, -40 C (drive from the thd run
 there, present circuit) puts pair A's own residual at -38.9 dBc at OUT, pair B's at -45.3 dBc, the copy

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by readers who had no part in it. They worked concrete cases by hand
 with the kit's model parameters and ran no simulation. A second reading of the changed plan added R11 to R15,
 and a later reading added S1 to S3. The review of the first cut added C1 to C6, the crossings among them, and
-the two reviews of the plan's section on THD and DR after the first cut added F1 to F5 and G1 to G5. Each
+the two reviews of the plan's section on THD and DR after the first cut added F1 to F5 and G1 to G5. H1 to
+H3 came from runs of the landed design at every code and away from the sign-off corners. Each
 finding below keeps its failing case, the change made, and the test or run that covers it, with its result
 where it has been run. Results name the bench and the corner. Unless a row says otherwise they come from the
 run of ``.ci/run`` on commit d94201f on 2026-12-25, in which every filter bench and the conveyor bench
@@ -196,7 +197,17 @@ pair_dc, cm_ref_dc, dac_dc, bias_dc and buffer_loop simulate schematics only.
      - Each code of the tuning bench, and of the model bench's transistor filter, starts from its own start-up ramp, as the code sweep does (C1).
      - tuning and model at every corner in CI.
    * - H1
-     - Power at tt rose with the code past 7.2 mW (9.50 mW at code 31), because cm_ref's IX replica took VG1; the power bench ran mid code only.
+     - Power at tt rose with the code to 9.50 mW at code 31: cm_ref's IX replica took VG1.
      - major
-     - The replica's gate sits on the string's mid-code tap; the power bench takes the largest of codes 0, 16 and 31.
-     - power at tt in CI; ``make power_codes`` over all 32 codes.
+     - Replica gate on the string's mid-code tap; the power bench takes codes 0, 16 and 31.
+     - power in CI; ``make power_codes``.
+   * - H2
+     - Mismatch THD ran at tt only; at the other three corners and at 3.0 V, -40 C the worst of 20 samples exceeds -40 dB.
+     - major
+     - None kept after three attempts; the rows are pending.
+     - thd_mismatch_corners in CI; ``make crossings_thd``.
+   * - H3
+     - The thd pending entry gave -42.9 dB at ff_cold as the worst; 3.0 V, -40 C with ff or tt devices is worse.
+     - minor
+     - The pending entry and datasheet name those points and ss, 3.6 V, 85 C.
+     - ``make crossings_thd``.

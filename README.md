@@ -10,8 +10,9 @@ and conveyor B closes the loop and gives the output current. A 5-bit rhigh strin
 Miller buffers sets VG1 and VG2, and each pair takes its own copy of them: pair A's gates sit about
 0.1 V higher, since its channel swings furthest, and pair B's about 0.1 V lower, with the same
 VG1 - VG2. cm_ref sets the input common mode (VCMO) and the conveyors' X bias (IX) from the pair's own
-window, and a mirror tree from a 50 uA reference biases every block. Start-up clamps, gated by VCMO and
-by the window top VTOP, pull V1 and V2 back from either rail.
+window, at mid code's gate level whatever the code, so the supply power does not follow the code. A
+mirror tree from a 50 uA reference biases every block. Start-up clamps, gated by VCMO and by the window
+top VTOP, pull V1 and V2 back from either rail.
 
 ```
             +------------------- cm_ref -------------------+
@@ -41,41 +42,44 @@ the spread of f0 at code 0 from the buffers' offsets. `doc/datasheet.rst` is the
 
 ## Results
 
-The figures come from one run of `.ci/run` in a clean clone of commit 08d9a5d on 2026-12-25, which ran
+The figures come from one run of `.ci/run` in a clean clone of commit de75749 on 2026-12-26, which ran
 `signoff run` (signoff 1.6c) on both configurations: `dccii_core.toml` ended SIGNOFF PASS and
-`tavdcc.toml` SIGNOFF OPEN, with all three planted faults caught, and the whole of `.ci/run` took 23
-minutes on 8 cores. `doc/results_table.py` typed the tables out of that run's values and netlists. The
-column "from" says what each row's bench simulated: "extracted core" means that the drawn `dccii_core`,
-extracted with its wiring capacitance, stood in both conveyors and the other blocks were schematics with
-their estimated wire loads; "schematic" means a block bench with no drawn block in it; "model and
-extracted core" is the model bench, which compares the model with the transistor filter. The column
-"model, tt" is the behavioural model's own figure at tt for the rows that it predicts. The
+`tavdcc.toml` SIGNOFF OPEN, with all three planted faults caught, and the whole of `.ci/run` took 46
+minutes on 8 cores, against an aim of 30, most of it the 80 mismatch runs of the thd bench (each sample
+starts from its own ramp). `doc/results_table.py` typed the tables out of that run's values and
+netlists. The column "from" says what each row's bench simulated: "extracted core" means that the drawn
+`dccii_core`, extracted with its wiring capacitance, stood in both conveyors and the other blocks were
+schematics with their estimated wire loads; "schematic" means a block bench with no drawn block in it;
+"model and extracted core" is the model bench, which compares the model with the transistor filter. The
+column "model, tt" is the behavioural model's own figure at tt for the rows that it predicts. The
 specification's rows come first, then the project's own rows from the design review. A missed row is on
-the pending list in `signoff/pending` with its cause. Rows with one corner are bounded at tt only;
-thd_mismatch and conveyor_gain_mismatch hold 20 fixed-seed mismatch samples at tt.
+the pending list in `signoff/pending` with its cause. Rows with one corner are bounded at tt only.
+thd_mismatch and conveyor_gain_mismatch hold 20 fixed-seed mismatch samples at tt, and
+thd_mismatch_corners the same 20 at ss_cold, ss_hot and ff_cold.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | from | model, tt | status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tuning_low | at most 0.8 | MHz | 0.36681 | 0.39671 | 0.21734 | 0.66754 | extracted core | 0.36631 | met |
-| tuning_high | at least 1.8 | MHz | 3.3605 | 3.7292 | 1.9336 | 6.5564 | extracted core | 3.3686 | met |
-| tuning_low_typical | at most 0.7 | MHz | 0.36681 |  |  |  | extracted core | 0.36631 | met |
-| tuning_high_typical | at least 2 | MHz | 3.3605 |  |  |  | extracted core | 3.3686 | met |
-| q_mid | 0.85 to 1.2 |  | 1.0027 | 0.99793 | 1.002 | 1.0027 | extracted core | 0.99853 | met |
+| tuning_low | at most 0.8 | MHz | 0.37834 | 0.41404 | 0.22342 | 0.70271 | extracted core | 0.37688 | met |
+| tuning_high | at least 1.8 | MHz | 3.3734 | 3.7206 | 1.938 | 6.5629 | extracted core | 3.3718 | met |
+| tuning_low_typical | at most 0.7 | MHz | 0.37834 |  |  |  | extracted core | 0.37688 | met |
+| tuning_high_typical | at least 2 | MHz | 3.3734 |  |  |  | extracted core | 3.3718 | met |
+| q_mid | 0.85 to 1.2 |  | 1.0028 | 0.99795 | 1.0021 | 1.0027 | extracted core | 0.99853 | met |
 | conveyor_gain | 0.97 to 1.03 |  | 0.99872 | 0.99754 | 0.99712 | 0.99874 | extracted core |  | met |
 | conveyor_bandwidth | at least 20 | MHz | 299.87 | 297.18 | 280.96 | 294.39 | extracted core |  | met |
 | conveyor_stability | at most 2 | dB | 1.0113 | 0.66011 | 1.3586 | 0.52502 | extracted core |  | met |
 | buffer_stability | at least 45 | deg | 79.367 | 85.593 | 80.805 | 77.34 | schematic |  | met |
-| thd | at most -46 | dB | -54.21 | -45.963 | -53.453 | -42.904 | extracted core | -65.627 | missed, pending |
-| thd_mismatch | at most -40 | dB | -55.52 to -41.24 (20 samples) |  |  |  | extracted core |  | met |
-| hd3 | at most -60 | dBc | -56.631 |  |  |  | extracted core |  | stretch, missed |
-| dynamic_range | at least 58 | dB | 57.561 | 58.16 | 55.484 | 60.014 | extracted core |  | missed, pending |
-| dynamic_range_stretch | at least 64 | dB | 57.561 | 58.16 | 55.484 | 60.014 | extracted core |  | stretch, missed |
-| power | at most 7.2 | mW | 7.1049 |  |  |  | extracted core |  | met |
+| thd | at most -46 | dB | -54.256 | -45.987 | -53.472 | -42.941 | extracted core | -65.627 | missed, pending |
+| thd_mismatch | at most -40 | dB | -56.4 to -41.1 (20 samples) |  |  |  | extracted core |  | met |
+| thd_mismatch_corners | at most -40 | dB |  | -46.66 to -27.94 (20 samples) | -54.03 to -38.87 (20 samples) | -55.21 to -37.49 (20 samples) | extracted core |  | missed, pending |
+| hd3 | at most -60 | dBc | -56.645 |  |  |  | extracted core |  | stretch, missed |
+| dynamic_range | at least 58 | dB | 57.562 | 58.163 | 55.485 | 60.026 | extracted core |  | missed, out of reach |
+| dynamic_range_stretch | at least 64 | dB | 57.562 | 58.163 | 55.485 | 60.026 | extracted core |  | stretch, missed |
+| power | at most 7.2 | mW | 7.1069 |  |  |  | extracted core |  | met |
 | function_typical | at least 12 | dB | 13.345 |  |  |  | extracted core |  | met |
 | function_corners | at least 10 | dB | 13.345 | 13.33 | 13.278 | 13.385 | extracted core |  | met |
-| model_agreement | at most 3 | % | 0.24121 | 0.53085 | 0.36986 | 0.6326 | model and extracted core |  | met |
-| sense_current | at least 0 | uA | 25.758 | 27.949 | 14.771 | 47.206 | extracted core |  | met |
-| stack_headroom | at least 0 | V | 0.073972 | 0.072507 | 0.055844 | 0.013508 | extracted core |  | met |
+| model_agreement | at most 3 | % | 0.38648 | 0.35882 | 0.62922 | 0.34906 | model and extracted core |  | met |
+| sense_current | at least 0 | uA | 25.778 | 27.978 | 14.752 | 47.242 | extracted core |  | met |
+| stack_headroom | at least 0 | V | 0.073953 | 0.072501 | 0.055835 | 0.013532 | extracted core |  | met |
 | z_leg_margin | at least 0 | V | 0.13159 | 0.17957 | 0.13946 | 0.125 | extracted core |  | met |
 | conveyor_gain_mismatch | 0.97 to 1.03 |  | 0.9931 to 1.013 (20 samples) |  |  |  | extracted core |  | met |
 | x_impedance | at most 10 | ohm | 8.912 | 8.2996 | 14.773 | 6.7593 | extracted core |  | missed, pending |
@@ -97,12 +101,16 @@ Model); neither bounds a row.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| f0 at code 0 | MHz | 0.3663 / 0.3668 | 0.3946 / 0.3967 | 0.2165 / 0.2173 | 0.6675 / 0.6675 |
+| f0 at code 0 | MHz | 0.3769 / 0.3783 | 0.4126 / 0.414 | 0.222 / 0.2234 | 0.7003 / 0.7027 |
 | f0 at code 16 | MHz | 2.023 / 2.022 | 2.25 / 2.247 | 1.183 / 1.185 | 3.824 / 3.823 |
-| f0 at code 31 | MHz | 3.369 / 3.36 | 3.741 / 3.729 | 1.932 / 1.934 | 6.598 / 6.556 |
-| Q at code 16 |  | 0.9985 / 1.003 | 0.9928 / 0.9979 | 0.9995 / 1.002 | 0.9932 / 1.003 |
-| THD at 0.5 Vpp, code 16 | dB | -65.63 / -54.21 | -43.14 / -45.96 | -56.55 / -53.45 | -41.41 / -42.9 |
-| output noise, 0.1 to 10 MHz | nA | 67.51 / 53.73 | 69.48 / 53.67 | 52.19 / 43.75 | 89.94 / 66.36 |
+| f0 at code 31 | MHz | 3.372 / 3.373 | 3.723 / 3.721 | 1.933 / 1.938 | 6.571 / 6.563 |
+| Q at code 16 |  | 0.9985 / 1.003 | 0.9928 / 0.998 | 0.9995 / 1.002 | 0.9932 / 1.003 |
+| THD at 0.5 Vpp, code 16 | dB | -65.63 / -54.26 | -43.14 / -45.99 | -56.55 / -53.47 | -41.41 / -42.94 |
+| output noise, 0.1 to 10 MHz | nA | 67.51 / 53.73 | 69.48 / 53.68 | 52.19 / 43.76 | 89.94 / 66.36 |
+
+THD at mid code at 3.0 V and -40 C misses both of the crossing rows (`make crossings_thd`, commit 510ef7a,
+extracted core): -35.0 dB with ff devices and -39.5 dB with tt devices, and the worst of 20 samples -31.1
+and -34.7 dB. The supply power at tt lies between 7.082 and 7.107 mW over all 32 codes (`make power_codes`).
 
 ![dccii_core layout](doc/layout_dccii_core.png)
 
@@ -154,7 +162,9 @@ whole-filter benches (tuning, thd, dynamic_range, function) and the conveyor ben
 `tavdcc/run.py`. For the filter it first simulates a supply and reference ramp at the same corner and
 sample (`benches/startup.sp`) and hands its settled node voltages to the bench deck as .nodeset lines.
 Newton's method from zero does not find the operating point of the whole filter at every corner, and
-ngspice's fallback can end in a wrong state (see the design notes).
+ngspice's fallback can end in a wrong state (see the design notes). The tuning bench starts each of codes 31, 0
+and 16 from its own ramp. The power bench, a plain deck, ramps the filter from zero at codes 0, 16 and 31
+and takes the largest supply power.
 
 No deck names a device of the core. The extracted core draws each device as fingers and segments under
 names of its own, so `tavdcc/probes.py` matches every device of the netlist to its schematic device by
@@ -185,7 +195,9 @@ Runs too long for CI are make targets that write their tables into `records/`, f
 | `make codes_corners` | f0 and Q at all 32 codes at the four corners, each code from its own start-up |
 | `make code31` | THD, least sense current and stack margin at code 31 and 0.5 Vpp, tt and ff_cold |
 | `make code0` | f0 at code 0 over the 20 mismatch samples at ff_cold |
+| `make power_codes` | the supply power at every code at tt, each code from its own ramp |
 | `make crossings` | each block's shortest bench and the tuning bench at the crossings of the corners |
+| `make crossings_thd` | THD at mid code and its 20 mismatch samples at 3.0 V and -40 C, fast and typical devices |
 | `make conveyor_hd CORNER=ff_cold` | each conveyor's second harmonic by cause, carried to OUT by a loop model |
 
 The crossings configuration (`crossings/`) and the records configuration (`records/`) lie outside
