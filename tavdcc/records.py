@@ -249,11 +249,11 @@ def model(commit, *folders):
     return "\n".join(lines) + "\n"
 
 
-def limit(name, key):
-    """A bound of a row of the filter's configuration, with what it includes."""
-    found = [row for row in rows(ROOT / "signoff" / "tavdcc.toml") if row["name"] == name]
+def limit(name, key, config=ROOT / "signoff" / "tavdcc.toml"):
+    """A bound of a row of a configuration, with what it includes; the filter's unless another is given."""
+    found = [row for row in rows(config) if row["name"] == name]
     if len(found) != 1 or key not in found[0]:
-        raise MeasurementError(f"no single row {name} with a {key} in the filter's configuration")
+        raise MeasurementError(f"no single row {name} with a {key} in {Path(config).name}")
     return found[0][key]
 
 
@@ -284,11 +284,8 @@ def thd_crossings(commit, folder):
     and counted, and a crossing needs its run without mismatch and at least one sample that ran."""
     found = runs(folder, "thd")
     config = ROOT / "crossings" / "tavdcc_crossings.toml"
-    nominal_limit = [row for row in rows(config) if row["name"] == "thd_low_cold"]
-    sample_limit = [row for row in rows(config) if row["name"] == "thd_mismatch_low_cold"]
-    if len(nominal_limit) != 1 or len(sample_limit) != 1:
-        raise MeasurementError("the crossings configuration lacks thd_low_cold or thd_mismatch_low_cold")
-    nominal_max, sample_max = nominal_limit[0]["max"], sample_limit[0]["max"]
+    nominal_max = limit("thd_low_cold", "max", config)
+    sample_max = limit("thd_mismatch_low_cold", "max", config)
     corners = sorted(where for where in found if "_sample_" not in where)
     if not corners:
         raise MeasurementError(f"{folder} holds no thd run without mismatch")
@@ -297,7 +294,8 @@ def thd_crossings(commit, folder):
     lines += ["| crossing | THD (dB) | HD2 (dBc) | HD3 (dBc) | samples run | worst sample (dB) | "
               f"samples above {sample_max:g} dB | rows missed |", "| --- " * 8 + "|"]
     for corner in corners:
-        if "thd_db" not in found[corner]:
+        values = found[corner]
+        if "thd_db" not in values:
             raise MeasurementError(f"the run at {corner} without mismatch gave no THD")
         samples = {where: values for where, values in found.items() if where.startswith(f"{corner}_sample_")}
         ran = {int(where.rsplit("_", 1)[1]): values["thd_db"] for where, values in samples.items() if "thd_db" in values}
@@ -306,12 +304,11 @@ def thd_crossings(commit, folder):
         seed = max(ran, key=lambda number: ran[number])
         over = sorted((number for number in ran if ran[number] > sample_max), key=lambda number: ran[number])
         lost = []
-        if found[corner]["thd_db"] > nominal_max:
+        if values["thd_db"] > nominal_max:
             lost.append("thd_low_cold")
         if over or len(ran) < len(samples):
             lost.append("thd_mismatch_low_cold")
-        values = found[corner]
-        shown = ", ".join(f"{number} ({number_text})" for number, number_text in ((n, number(ran[n])) for n in over))
+        shown = ", ".join(f"{seed_over} ({number(ran[seed_over])})" for seed_over in over)
         lines.append(f"| {corner} | {number(values['thd_db'])} | {number(values.get('hd2_dbc', float('nan')))} | "
                      f"{number(values.get('hd3_dbc', float('nan')))} | {len(ran)} of {len(samples)} | "
                      f"{number(ran[seed])} (seed {seed}) | {len(over)}{': ' + shown if over else ''} | "
