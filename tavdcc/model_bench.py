@@ -20,7 +20,6 @@ import json
 import os
 import re
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -387,44 +386,33 @@ def compare(path, filter_figures):
 
 
 def run(folder, header, netlist, pdk_root, corner, temp_c, vdd_v):
-    """Block runs and the transistor filter side by side, at most two simulations at once."""
+    """Block runs and the transistor filter, one simulation at a time."""
     spiceinit(folder, pdk_root)
     probes = probe_files("thd", folder, netlist)
     (folder / "model_core_devices.txt").write_text(
         "\n".join(device_lines(core_names(netlist.read_text()), CONVEYORS)) + "\n")
     includes = [header, netlist, probes]
-    settled = {}
+    settled = None
     failures = []
-
-    def filter_thd():
+    try:
+        settled = settle(folder, includes, MID_CODE)
+    except Exception as error:
+        failures.append(f"start-up: {error}")
+    if settled:
         try:
-            settled["path"] = settle(folder, includes, MID_CODE)
-        except Exception as error:
-            settled["path"] = None
-            failures.append(f"start-up: {error}")
-            return
-        finally:
-            done.set()
-        try:
-            simulate(deck("thd", includes + [settled["path"]], folder), folder)
+            simulate(deck("thd", includes + [settled], folder), folder)
         except Exception as error:
             failures.append(f"thd: {error}")
-
-    done = threading.Event()
-    worker = threading.Thread(target=filter_thd)
-    worker.start()
     try:
         run_blocks(folder, header, netlist)
-        done.wait()
-        if settled.get("path"):
-            simulate(deck("model_noise", includes + [settled["path"]], folder), folder)
+        if settled:
+            simulate(deck("model_noise", includes + [settled], folder), folder)
             codes = folder / "tuning"
             codes.mkdir(exist_ok=True)
             spiceinit(codes, pdk_root)
             tuning_codes(codes, includes)
     except Exception as error:
         failures.append(f"blocks: {error}")
-    worker.join()
     if failures:
         raise MeasurementError("; ".join(failures))
     path = write_blocks(folder / "model_blocks.json", blocks(folder, corner, temp_c, vdd_v))
