@@ -345,9 +345,10 @@ THD and dynamic range attempts
 
 Three changes of the circuit were made against THD and DR, in the order of the measured causes. Every
 figure of the three attempts is from the schematic, from ``signoff sim`` of the named bench on the named
-commit, one corner a run, without mismatch samples unless a line says so. Their DR is the dynamic_range
-bench's fixed-step measure of that time, which lands about 1.2 dB below the output at 1% THD; the last
-table, from CI with the extracted core, bisects the 1% point. The first cut (CI run of commit
+commit, one corner a run, without mismatch samples unless a line says so. Each attempt's output noise
+(by group too), 1% current and DR stand in its record (records, "Dynamic range, attempt 1" to
+"Dynamic range, attempt 3"), with the dynamic_range bench's method of that time; the third record also
+holds the extracted core's figures with the bisected 1% point. The first cut (CI run of commit
 0d295b1) had THD of -35.5, -31.7, -36.4 and -31.4 dB at tt, ss_cold, ss_hot and ff_cold, DR of 50.6 dB at
 tt and 48.1 dB at ss_cold, 62 nA of output noise at tt and 6.02 mW.
 
@@ -368,7 +369,7 @@ does not hold exactly. The terms are then still good, the sum is not.
 copies, cascodes) went from L 1 um to 0.4 um at the same W/L, with its drain-tracking cascode kept. The
 cascode gates moved to PCASG below the fold line (conveyor note above). 135 ohm of degeneration went under
 every NMOS mirror device, with the mirror drains lifted from 0.26 to 0.32 V. A 1 pF cap on IREF keeps the
-start-up ramp running and also took the references' noise from 6.4 to 1.8 nA at tt.
+start-up ramp running and also lowers the references' noise.
 
 .. list-table::
    :header-rows: 1
@@ -398,20 +399,13 @@ start-up ramp running and also took the references' noise from 6.4 to 1.8 nA at 
      - -37.0 / -37.9
      - -40.7 / -41.3
      - -35.3 / -36.1
-   * - noise, nA; 1% current, uA peak; DR, dB
-     - 57.9; 45.5; 54.9
-     - 58.8; 38.0; 53.2
-     - 46.9; 29.0; 52.8
-     - 72.6; 52.9; 54.2
    * - stack_headroom, V
      - 0.086
      - 0.064
      - 0.051
      - 0.029
 
-Noise by group at tt: copies of B 39.5, conveyor A 28.7, followers of B 27.7, pair B 12.8, pair A 6.1,
-references 1.8 nA; at ss_hot 34.4, 20.4, 21.3, 11.1, 4.3 and 1.4 nA. Power 6.02 mW at tt. The tt and ss_hot
-DR runs were made on a copy of the same cells before the comments were finished (the same netlist). The
+Power 6.02 mW at tt; DR, noise and 1% current in the record "Dynamic range, attempt 1". The
 attempt is kept: pair A's residual and B's X-node error were then the largest terms.
 
 **Attempt 2, outside dccii_core (commit f259802).** tune_dac now gives each pair its own gates from the
@@ -447,13 +441,9 @@ current to 3.0 and 0.006 uA at ss_cold. B lowered by 0.13 V gave no gain.
      - -53.2, -52.5, -46.9
      - -56.8, -56.1, -55.2
      - -51.0, -48.1, -49.1
-   * - noise, nA; 1% current, uA peak; DR, dB
-     - 56.9; 50.1; 55.9
-     - 57.1; 53.3; 56.4
-     - 45.8; 29.3; 53.1
-     - 71.5; 80.1; 58.0
 
-Power 6.57 mW at tt. The cm_ref_dc bench's window_bottom, whose replica stack runs at 2.2 times IX_A,
+Power 6.57 mW at tt; DR, noise and 1% current in the record "Dynamic range, attempt 2". The cm_ref_dc
+bench's window_bottom, whose replica stack runs at 2.2 times IX_A,
 fell from -0.099 to -0.141 V at ss_cold and from 0.034 to -0.011 V at ss_hot (commit 620a13a), while the
 thd bench's stack_headroom of the conveyors themselves stays positive. At ss_cold the THD is now HD3: conveyor A's Z carries HD3 of -33.7 dBc, against
 -40.9 dBc from the pair with ideal X and -34.8 dBc from the real pair, so A's X node makes most of it. In
@@ -490,19 +480,13 @@ and 12 units of IX_A gave ff_cold -44.0 dB but ss_cold -43.0 dB; neither was kep
      - -53.7, -55.8, -47.8
      - -57.1, -58.6, -55.9
      - -51.5, -51.6, -49.9
-   * - noise, nA; 1% current, uA peak; DR, dB
-     - 54.6; 50.4; 56.3
-     - 54.6; 52.1; 56.6
-     - 44.4; 29.9; 53.6
-     - 67.6; 79.3; 58.4
    * - stack_headroom, V
      - 0.071
      - 0.063
      - 0.050
      - 0.011
 
-Noise by group at tt: copies of B 39.4, conveyor A 29.8, followers of B 19.2, pair B 11.6, pair A 6.6,
-references 2.0 nA; at ss_hot 34.4, 21.6, 14.3, 9.9, 4.7 and 1.5 nA. Power 7.10 mW at tt, against 7.2 mW.
+Power 7.10 mW at tt, against 7.2 mW; DR, noise and 1% current in the record "Dynamic range, attempt 3".
 The 20 fixed-seed mismatch samples at tt give THD from -54.2 to -38.4 dB, one of them (sample 15) above
 -40 dB. The attempt is kept.
 
@@ -533,29 +517,18 @@ extracted in both conveyors and the dynamic_range bench's 1% point bisected:
      - -45.96; -64.3, -46.4
      - -53.5; -60.6, -54.9
      - -42.9; -43.2, -56.6
-   * - noise, nA; 1% current, uA peak; DR, dB
-     - 53.7; 57.4; 57.6
-     - 53.7; 61.4; 58.2
-     - 43.8; 36.8; 55.5
-     - 66.4; 94.0; 60.0
-   * - noise target (1% current rms over 891), nA
-     - 45.5
-     - 48.7
-     - 29.2
-     - 74.6
    * - stack_headroom, V; device, instant
      - 0.074; A's XMinput1, 8.4 us
      - 0.073; A's XMpzb, 7.8 us
      - 0.056; A's XMpzb, 14.8 us
      - 0.014; A's XMinput1, 4.4 us
 
-Noise by group at tt: copies of B 38.5, conveyor A 29.3, followers of B 19.1, pair B 11.6, pair A 6.7,
-references 2.2 nA; at ss_hot 33.7, 21.3, 14.2, 9.9, 4.7 and 1.7 nA. Power 7.10 mW at tt. The 20 fixed-seed
+DR, noise and 1% current of this run are in the record "Dynamic range, attempt 3". Power 7.10 mW at
+tt. The 20 fixed-seed
 mismatch samples at tt give THD from -55.5 to -41.2 dB, so thd_mismatch is met. THD misses -46 dB at
 ff_cold by 3.1 dB and at ss_cold by 0.04 dB, where HD3 from conveyor A's X node sets it; DR misses 58 dB at
-tt by 0.4 dB and at ss_hot by 2.5 dB. Both rows stay pending with these figures, for the causes above. Against
-attempt 3's schematic figures with fixed steps, DR rose by 1.3 to 1.9 dB, from the bisection and the
-extracted core together (the runs do not separate them), and THD moved by 1.4 dB or less.
+tt and ss_hot. Both rows stay pending, for the causes above. Against attempt 3's schematic figures,
+THD moved by 1.4 dB or less.
 
 **Window bottom from a stale replica.** The cm_ref_dc bench checks the window's bottom against a replica of
 the conveyor's Z-leg NMOS stack at the peak X current. Its devices were still the first cut's (36/0.5 um

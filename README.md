@@ -203,5 +203,10 @@ Runs too long for CI are make targets that write their tables into `records/`, f
 The crossings configuration (`crossings/`) and the records configuration (`records/`) lie outside
 `signoff/`, so CI does not run them.
 
+Three records are hand-written, one for each attempt at the dynamic range limit ("Dynamic range,
+attempt 1" to "attempt 3"): each names its commit, change, bench and corners, and gives the output
+noise, 1% current and dynamic range that its runs made. The locked limits cite them for the row's
+release exception.
+
 `doc/design_review.rst` is the review table, and `doc/design_notes.rst` keeps each design failure
 with its cause and fix.
