@@ -297,8 +297,8 @@ def thd_crossings(commit, folder):
         values = found[corner]
         if "thd_db" not in values:
             raise MeasurementError(f"the run at {corner} without mismatch gave no THD")
-        samples = {where: values for where, values in found.items() if where.startswith(f"{corner}_sample_")}
-        ran = {int(where.rsplit("_", 1)[1]): values["thd_db"] for where, values in samples.items() if "thd_db" in values}
+        samples = {where: sample for where, sample in found.items() if where.startswith(f"{corner}_sample_")}
+        ran = {int(where.rsplit("_", 1)[1]): sample["thd_db"] for where, sample in samples.items() if "thd_db" in sample}
         if not ran:
             raise MeasurementError(f"no mismatch sample at {corner} gave a THD")
         seed = max(ran, key=lambda number: ran[number])
