@@ -145,6 +145,10 @@ Whole filter
   (commit d94201f) both forced starts gave the ramp's figure to the last digit at every corner, so
   the settling after the switches open is now 20 us, which takes 10 us of fine steps off the longest
   run of CI (the function bench at ff_cold, 16 minutes).
+  The two pairs of runs side by side broke the rule of one ngspice at a time for each bench command,
+  since signoff already spreads corners and samples over the cores. The four runs now go one after
+  another: 22 minutes at ff_cold alone, with the same rejection of 13.385 dB (signoff sim of function
+  at ff_cold with the runner that runs them in turn), so the bench's time-out is 45 minutes.
 
 - **VCMO loaded by the input driver.** A first function bench referred its drivers' negative
   terminals to VCMO, so the input currents, the integrator current of C1 and C2 among them, returned

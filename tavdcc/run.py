@@ -47,9 +47,9 @@ MEASURES = {"tuning": "tuning", "thd": "thd", "dynamic_range": "dr", "function":
 # Decks run before a bench's own, from the settled state; the bench's own deck then
 # starts from zero with no .nodeset, since ngspice takes nodesets as the state at time zero under uic
 BEFORE = {"function": "function_f0"}
-# Decks run beside a bench's own, at the same time and from the same files
+# Decks run next to a bench's own, in turn after it, from the same files and from zero
 BESIDE = {"function": ("function_late",)}
-# Decks run after a bench's own, together, from the settled state
+# Decks run after a bench's own, in turn, from the settled state
 AFTER = {"function": ("function_forced", "function_forced_vss")}
 # Decks of one input step each, from the settled state, for measures that choose their own steps
 STEPS = {"dynamic_range": "dynamic_range_step"}
@@ -152,23 +152,19 @@ def deck(name, includes, folder, code=None):
 
 def simulate(path, folder):
     """Run ngspice on a deck in the run folder; any sign of failure raises."""
-    return simulate_together([path], folder)
+    return simulate_in_turn([path], folder)
 
 
-def simulate_together(paths, folder):
-    """Run ngspice on several decks at once, one process and one thread each; any sign of failure
-    in any of them raises once all have ended. Their logs, in the order given."""
-    runs = []
-    for path in paths:
-        log = folder / f"{path.stem}.log"
-        handle = open(log, "w")
-        runs.append((path, log, handle, subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
-                                                         stdout=handle, stderr=subprocess.STDOUT)))
+def simulate_in_turn(paths, folder):
+    """Run ngspice on several decks one after another, one process and one thread at a time; any
+    sign of failure in any of them raises once all have run. Their logs, in the order given."""
     texts = []
     failures = []
-    for path, log, handle, process in runs:
-        code = process.wait()
-        handle.close()
+    for path in paths:
+        log = folder / f"{path.stem}.log"
+        with open(log, "w") as handle:
+            code = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+                                  stdout=handle, stderr=subprocess.STDOUT).returncode
         text = log.read_text(errors="replace")
         texts.append(text)
         if code != 0:
@@ -271,11 +267,11 @@ def run(bench, folder, header, netlist, pdk_root, code=None):
         frequency = read_value(folder / f"{bench}_fin.txt")
         fin.write_text(f".param fin = {frequency:.12g}\n")
         decks = [deck(name, includes + [fin], folder) for name in (bench,) + BESIDE.get(bench, ())]
-        text = simulate_together(decks, folder)
+        text = simulate_in_turn(decks, folder)
     else:
         text = simulate(deck(bench, includes + [settled], folder, code), folder)
     if bench in AFTER:
-        text += simulate_together([deck(name, includes + [fin, settled], folder) for name in AFTER[bench]], folder)
+        text += simulate_in_turn([deck(name, includes + [fin, settled], folder) for name in AFTER[bench]], folder)
     results = figures(text)
     module = import_module(f"tavdcc.{MEASURES[bench]}")
     if bench in STEPS:

@@ -67,15 +67,15 @@ def test_simulate_fails_on_an_ngspice_error(tmp_path):
         run.simulate(path, tmp_path)
 
 
-def test_decks_run_together_fail_when_one_fails(tmp_path):
+def test_decks_run_in_turn_fail_when_one_fails(tmp_path):
     good = tmp_path / "good.sp"
     good.write_text("good deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
     bad = tmp_path / "bad.sp"
     bad.write_text("bad deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nosuchnode)\n.endc\n.end\n")
-    assert "v(a) = 1" in run.simulate_together([good], tmp_path).replace("1.000000e+00", "1")
+    assert "v(a) = 1" in run.simulate_in_turn([good], tmp_path).replace("1.000000e+00", "1")
     for order in ([good, bad], [bad, good]):
         with pytest.raises(MeasurementError, match="bad"):
-            run.simulate_together(order, tmp_path)
+            run.simulate_in_turn(order, tmp_path)
     assert (tmp_path / "good.log").exists() and (tmp_path / "bad.log").exists()
 
 

@@ -180,9 +180,10 @@ filter's AC at codes 0, 16 and 31, its noise and its THD, from the same start-up
 
 The dynamic_range bench steps the input up through fixed amplitudes (0.15, 0.25, 0.4 and 0.6 V peak
 differential), stops at the first whose THD passes 1%, and then halves the bracket of the 1% point
-three times. The function bench starts four filters, one a run: a supply ramp with the code set late
-and a ramp with the reference late run side by side from zero, then, from the settled state, V1 and
-V2 held at VDD or at VSS for 3 us by bench switches and let go. The measurement code in `tavdcc/` reads what the decks write, and `tests/`
+three times. The function bench starts four filters, one a run and one ngspice at a time: a supply
+ramp with the code set late and a ramp with the reference late from zero, then, from the settled state,
+V1 and V2 held at VDD or at VSS for 3 us by bench switches and let go. Every bench command runs one
+ngspice at a time, since signoff spreads corners and samples over the cores. The measurement code in `tavdcc/` reads what the decks write, and `tests/`
 holds its tests.
 
 ## Records
