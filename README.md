@@ -44,10 +44,12 @@ the spread of f0 at code 0 from the buffers' offsets. `doc/datasheet.rst` is the
 
 The figures come from one run of `.ci/run` in a clean clone of commit de75749 on 2026-12-26, which ran
 `signoff run` (signoff 1.6c) on both configurations: `dccii_core.toml` ended SIGNOFF PASS and
-`tavdcc.toml` SIGNOFF OPEN, with all three planted faults caught, and the whole of `.ci/run` took 46
-minutes on 8 cores, against an aim of 30, most of it the 80 mismatch runs of the thd bench (each sample
-starts from its own ramp). `doc/results_table.py` typed the tables out of that run's values and
-netlists. The column "from" says what each row's bench simulated: "extracted core" means that the drawn
+`tavdcc.toml` SIGNOFF OPEN, with all three planted faults caught. `doc/results_table.py` typed the
+tables out of that run's values and netlists; typed out of the latest run, on a clean clone of commit
+a7f74ac with every bench command at one ngspice at a time, they come out the same line for line. That
+run of `.ci/run` took 61 minutes on 8 cores, against an aim of 30: most of it is the 80 mismatch runs
+of the thd bench (each sample starts from its own ramp), and the function bench at ff_cold, whose four
+filters run in turn, took 25 minutes of it. The column "from" says what each row's bench simulated: "extracted core" means that the drawn
 `dccii_core`, extracted with its wiring capacitance, stood in both conveyors and the other blocks were
 schematics with their estimated wire loads; "schematic" means a block bench with no drawn block in it;
 "model and extracted core" is the model bench, which compares the model with the transistor filter. The
